@@ -1,0 +1,131 @@
+# ============================================================================
+# finger.tcl   power finger pair with butted ties, Magic Tcl
+# ============================================================================
+
+namespace eval swadt::leaf {}
+
+# ----------------------------------------------------------------------------
+# Rule values, microns
+# ----------------------------------------------------------------------------
+
+set swadt::leaf::rules {
+    cut            0.16
+    cut_gate       0.11
+    cut_active     0.09
+    implant_gate   0.42
+    tie_half       0.36
+    drain_width    0.72
+    cap_to_cut     0.40
+    gate_row       0.50
+    strap_gap      0.25
+    pad_over       0.10
+    via_margin     0.16
+    well_margin    0.70
+}
+
+proc swadt::leaf::paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# ----------------------------------------------------------------------------
+# One leaf: half source, gate, drain, gate, half source
+# ----------------------------------------------------------------------------
+# The leaf holds two gate stripes around one drain, and a half source stripe
+# at each side. Leaves abut at the source stripes, whose halves then form one
+# stripe with a butted tie along its middle, so every part of the active lies
+# within a stripe width of a tie and no tie cuts a gate.
+
+proc swadt::leaf::draw {parameters} {
+    variable rules
+    set p [dict merge $rules $parameters]
+    dict with p {}
+
+    if {$type eq "n"} {
+        set diff hvndiff; set diffc hvndc; set fet hvnfet
+        set tie hvpsd;    set tiec hvpsc
+    } else {
+        set diff hvpdiff; set diffc hvpdc; set fet hvpfet
+        set tie hvnsd;    set tiec hvnsc
+    }
+
+    # stripe positions across the leaf
+    set source_half [expr {$tie_half + $implant_gate}]
+    set gate1 $source_half
+    set drain [expr {$gate1 + $length}]
+    set gate2 [expr {$drain + $drain_width}]
+    set far   [expr {$gate2 + $length}]
+    set pitch [expr {$far + $source_half}]
+    set top   $width
+
+    # active, gates and ties
+    paint_box $tie   0 0 $tie_half $top
+    paint_box $diff  $tie_half 0 $gate1 $top
+    paint_box $fet   $gate1 0 $drain $top
+    paint_box $diff  $drain 0 $gate2 $top
+    paint_box $fet   $gate2 0 $far $top
+    paint_box $diff  $far 0 [expr {$pitch - $tie_half}] $top
+    paint_box $tie   [expr {$pitch - $tie_half}] 0 $pitch $top
+
+    # gate ends, contacted at both ends
+    set cap_end [expr {$cap_to_cut + $cut + 0.07}]
+    foreach gate [list $gate1 $gate2] {
+        set right [expr {$gate + $length}]
+        paint_box poly $gate -$cap_end $right 0
+        paint_box poly $gate $top $right [expr {$top + $cap_end}]
+        set middle [expr {$gate + $length / 2.0}]
+        set x1 [expr {$middle - $cut / 2.0}]
+        set x2 [expr {$middle + $cut / 2.0}]
+        paint_box pc $x1 [expr {-$cap_to_cut - $cut}] $x2 -$cap_to_cut
+        paint_box pc $x1 [expr {$top + $cap_to_cut}] $x2 [expr {$top + $cap_to_cut + $cut}]
+    }
+    set row_low  [expr {-$cap_to_cut - $cut / 2.0 - $gate_row / 2.0}]
+    set row_high [expr {$top + $cap_to_cut + $cut / 2.0 + $gate_row / 2.0}]
+    paint_box metal1 0 $row_low $pitch [expr {$row_low + $gate_row}]
+    paint_box metal1 0 [expr {$row_high - $gate_row}] $pitch $row_high
+
+    # contact columns
+    set y1 $cut_active
+    set y2 [expr {$top - $cut_active}]
+    set tie_cut [expr {$tie_half - $cut_active - $cut}]
+    paint_box $tiec $tie_cut $y1 [expr {$tie_cut + $cut}] $y2
+    paint_box $tiec [expr {$pitch - $tie_half + $cut_active}] $y1 [expr {$pitch - $tie_cut}] $y2
+    set source_cut [expr {$gate1 - $cut_gate - $cut}]
+    paint_box $diffc $source_cut $y1 [expr {$source_cut + $cut}] $y2
+    paint_box $diffc [expr {$far + $cut_gate}] $y1 [expr {$far + $cut_gate + $cut}] $y2
+    paint_box $diffc [expr {$drain + $cut_gate}] $y1 [expr {$drain + $cut_gate + $cut}] $y2
+    paint_box $diffc [expr {$gate2 - $cut_gate - $cut}] $y1 [expr {$gate2 - $cut_gate}] $y2
+
+    # straps in metal1 and metal2, kept narrow against drain-source coupling
+    set source_end [expr {$gate1 - $cut_gate + 0.05}]
+    set drain_strap [list [expr {$drain + $cut_gate - 0.05}] [expr {$gate2 - $cut_gate + 0.05}]]
+    set s1 [expr {$cut_active - 0.05}]
+    set s2 [expr {$top - $s1}]
+    foreach metal {metal1 metal2} {
+        paint_box $metal 0 $s1 $source_end $s2
+        paint_box $metal [expr {$pitch - $source_end}] $s1 $pitch $s2
+        paint_box $metal [lindex $drain_strap 0] $s1 [lindex $drain_strap 1] $s2
+    }
+    set v1 $via_margin
+    set v2 [expr {$source_end - $via_margin}]
+    paint_box via1 $v1 $y1 $v2 $y2
+    paint_box via1 [expr {$pitch - $v2}] $y1 [expr {$pitch - $v1}] $y2
+    paint_box via1 [expr {[lindex $drain_strap 0] + 0.1}] $y1 [expr {[lindex $drain_strap 1] - 0.1}] $y2
+
+    # pads of the top metal rows reach past the drain strap over the gates
+    set drain_left [expr {$drain - $pad_over}]
+    set drain_right [expr {$gate2 + $pad_over}]
+    if {$drain_left - $source_end < $strap_gap} {
+        error "leaf: drain pad is [expr {$drain_left - $source_end}] um from the source strap"
+    }
+
+    # n-well of the pmos pair
+    if {$type eq "p"} {
+        paint_box nwell -$well_margin -$well_margin \
+            [expr {$pitch + $well_margin}] [expr {$top + $well_margin}]
+    }
+
+    return [dict create pitch $pitch source_end $source_end \
+        drain_left $drain_left drain_right $drain_right \
+        row_low $row_low row_high $row_high gate_row $gate_row]
+}
