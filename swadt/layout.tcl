@@ -67,5 +67,9 @@ proc swadt::layout::run {sizing_path} {
     set channel [open $netlist w]
     puts -nonewline $channel [swadt::netlist::bridge $sizing $pleaf $nleaf]
     close $channel
-    puts "wrote $gds and $netlist"
+    set ladder [file join $build netlist bridge_ladder.spice]
+    set channel [open $ladder w]
+    puts -nonewline $channel [swadt::netlist::bridge_ladder $sizing $pleaf $nleaf 8]
+    close $channel
+    puts "wrote $gds, $netlist and $ladder"
 }

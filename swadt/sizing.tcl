@@ -163,7 +163,9 @@ proc swadt::sizing::finger_limit {spec} {
 # the bridge voltage's fundamental. The drain needs about t_tr = Q_need /
 # (I_pk sin(phi)) to swing, and the tank current reverses phi / omega after
 # the centre, so the opposite NMOS must turn on between t_tr and
-# t_tr / 2 + phi / omega after the start. The bench takes the middle.
+# t_tr / 2 + phi / omega after the start. The two drains swing one after
+# the other, which takes longer than t_tr in simulation, so the bench takes
+# the late end of the window.
 
 proc swadt::sizing::deadtime {spec table tank pmos_um nmos_um} {
     set vdd   [dict get $spec vdd_max]
@@ -176,7 +178,7 @@ proc swadt::sizing::deadtime {spec table tank pmos_um nmos_um} {
         error "no deadtime window at k_nom: the drain swings in [format %.2f [expr {$swing * 1e9}]] ns\
             but the current reverses after [format %.2f [expr {$late * 1e9}]] ns"
     }
-    list [expr {($swing + $late) / 2}] $swing $late
+    list $late $swing $late
 }
 
 # ----------------------------------------------------------------------------

@@ -31,11 +31,11 @@ proc swadt::tile::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Stacked vias from a leaf's metal2 strap up to a top metal row. Metal3 to
+# Stacked vias from a leaf's metal1 strap up to a top metal row. Metal2 to
 # metal5 exist only under the rows, so straps of opposite nets face each
-# other in two metals only.
+# other in metal1 only.
 proc swadt::tile::stack {x1 y1 x2 y2} {
-    foreach via {via2 via3 via4 via5} {
+    foreach via {via1 via2 via3 via4 via5} {
         rect $via $x1 $y1 $x2 $y2
     }
 }

@@ -268,8 +268,8 @@ test sizing-6.2 {bench parameters} -body {
         dict set values $name $value
     }
     list $names [near [dict get $values rrect_nom] [dict get $hand rrect_nom] 1e-5] \
-        [near [dict get $values wn] [expr {[dict get $hand nmos_um] * 1e-6}] 1e-9]
-} -result {{freq l1 l2 r1 r2 c1 c2 ca rrect_nom knom tdead nfn wfn wn ln nfp wfp wp lp} ok ok}
+        [near [dict get $values n_width] [expr {[dict get $hand nmos_um] * 1e-6}] 1e-9]
+} -result {{freq l1 l2 r1 r2 c1 c2 ca rrect_nom knom tdead n_fingers n_finger_w n_width n_length p_fingers p_finger_w p_width p_length} ok ok}
 
 # ----------------------------------------------------------------------------
 # Bench deadtime
@@ -284,7 +284,7 @@ test sizing-7.1 {bench deadtime against the hand window} -body {
     set late  [expr {$swing / 2 + $phi / $omega}]
     lassign [dict get $hand tdead_window] early latest
     list [near $early $swing 1e-6] [near $latest $late 1e-6] \
-        [near [dict get $hand tdead] [expr {($swing + $late) / 2}] 1e-6] \
+        [near [dict get $hand tdead] $late 1e-6] \
         [expr {[dict get $hand tdead] > 3e-9 && [dict get $hand tdead] < 15e-9}]
 } -result {ok ok ok 1}
 

@@ -19,7 +19,6 @@ set swadt::leaf::rules {
     gate_row       0.50
     strap_gap      0.25
     pad_over       0.10
-    via_margin     0.16
     well_margin    0.70
 }
 
@@ -96,21 +95,14 @@ proc swadt::leaf::draw {parameters} {
     paint_box $diffc [expr {$drain + $cut_gate}] $y1 [expr {$drain + $cut_gate + $cut}] $y2
     paint_box $diffc [expr {$gate2 - $cut_gate - $cut}] $y1 [expr {$gate2 - $cut_gate}] $y2
 
-    # straps in metal1 and metal2, kept narrow against drain-source coupling
+    # straps in metal1 only, narrow against drain-source coupling
     set source_end [expr {$gate1 - $cut_gate + 0.05}]
     set drain_strap [list [expr {$drain + $cut_gate - 0.05}] [expr {$gate2 - $cut_gate + 0.05}]]
     set s1 [expr {$cut_active - 0.05}]
     set s2 [expr {$top - $s1}]
-    foreach metal {metal1 metal2} {
-        paint_box $metal 0 $s1 $source_end $s2
-        paint_box $metal [expr {$pitch - $source_end}] $s1 $pitch $s2
-        paint_box $metal [lindex $drain_strap 0] $s1 [lindex $drain_strap 1] $s2
-    }
-    set v1 $via_margin
-    set v2 [expr {$source_end - $via_margin}]
-    paint_box via1 $v1 $y1 $v2 $y2
-    paint_box via1 [expr {$pitch - $v2}] $y1 [expr {$pitch - $v1}] $y2
-    paint_box via1 [expr {[lindex $drain_strap 0] + 0.1}] $y1 [expr {[lindex $drain_strap 1] - 0.1}] $y2
+    paint_box metal1 0 $s1 $source_end $s2
+    paint_box metal1 [expr {$pitch - $source_end}] $s1 $pitch $s2
+    paint_box metal1 [lindex $drain_strap 0] $s1 [lindex $drain_strap 1] $s2
 
     # pads of the top metal rows reach past the drain strap over the gates
     set drain_left [expr {$drain - $pad_over}]

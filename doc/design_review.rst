@@ -1,0 +1,152 @@
+==========================================
+swadt TX stage: design review findings
+==========================================
+
+1 Findings of the plan review
+=============================
+
+The review of the plan found nine ways in which the TX stage could fail, each
+with a worked case. The table below keeps each finding with the fix that the
+design takes and the test or run that covers it. A row whose part is not yet
+built names the later work that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 6 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Too little transition charge at low coupling.
+     - k = 0.05, 3.3 V, no primary reactance: Z_EQ = 36.9 + j2.6 ohm, so one
+       transition can draw about 26 pC against 58 pC to 70 pC needed.
+     - high
+     - swadt sizes the primary reactance X_D, the least that gives
+       Q_max >= 2 Q_need at k = 0.05 at every corner and supply. The
+       reference spec gets X_D = 2.98 ohm, bound by ff_cold at 3.3 V.
+     - ``tests/link.test`` (26 pC at X_D = 0 and 211 pC at X_D = 5 ohm,
+       within 5 %); ``tests/sizing.test`` (X_D is the least that meets the
+       rule, and the bounding corner follows two tables given in opposite
+       orders). The .ac tank check over 26 couplings follows with the
+       planted faults. See section 2 for what the rule leaves out.
+   * - 2
+     - A correct ZVS figure fails its limit by its sign.
+     - Body-diode conduction after a long deadtime reads vds_on_pct of
+       about -18, which a lone maximum refuses.
+     - high
+     - Every bench that prints vds_on_pct lists it in ``as_printed``. The
+       open-loop benches already do.
+     - The start, settle and mismatch benches of the closed loop, which
+       follow.
+   * - 3
+     - Bench windows end inside the tank's transient.
+     - From rest the two tank modes decay over about 10 cycles at k = 0.05
+       and beat every 41 to 48 cycles.
+     - high
+     - The closed-loop benches start from the tank's steady state with
+       ``uic``. The open-loop benches of the bridge run 60 cycles from rest
+       and measure the last 5.
+     - The tank state of the closed-loop work, which follows.
+   * - 4
+     - Loop bandwidth from reset shows the tank, not the loop.
+     - tt, 3.3 V, k = 0.12: the fit gives 160 kHz to 250 kHz against a
+       discrete 407 kHz.
+     - medium
+     - f_u is taken from a small charge step with the tank in steady state.
+     - The loopstep bench and the prediction check, which follow.
+   * - 5
+     - Halving the PMOS does not fail efficiency.
+     - k = 0.05, 2.5 V, ss_hot: about 90 % clean and 85 % halved, both above
+       80 %.
+     - high
+     - The design is not shrunk. The fault is aimed at that point and listed
+       as a miss if it is not caught.
+     - The planted circuit faults, which follow.
+   * - 6
+     - A dropped VCDL stage is not shown to fail.
+     - The VCDL range is shortest at ff_cold and 3.3 V.
+     - medium
+     - swadt names the point where one stage fewer falls short.
+     - The VCDL sizing and the planted faults, which follow.
+   * - 7
+     - CI does not fit its time on two cores.
+     - 20 to 25 PMOS fingers of 200 um cost about 9 s per cycle.
+     - high
+     - At most 10 fingers per switch, each a 400 um stripe, with two
+       stripes to a leaf. The reference bridge has 28 devices.
+     - ``doc/budget.md``, measured on the extracted bridge.
+   * - 8
+     - The kit's DRC deck refuses Magic's npn13G2 and rppd.
+     - The pump's bias resistor and the sensor fail DRC on the first build.
+     - medium
+     - npn13G2 from the kit's primitive library, EXTBlock over every rppd,
+       resistors drawn with ``bar 0``.
+     - DRC of the pump leaf and of tsense, which follow.
+   * - 9
+     - Separate NMOS source pins and wide fingers break the latch-up rules.
+     - A 20 um NMOS drawn by the generator failed LU.b, and a tie that cuts
+       a gate splits the finger.
+     - high
+     - NMOS sources and bulk are on VSS. Each source stripe carries a butted
+       tie along its whole length, N+ source beside a P+ tie (a P+ source
+       beside an N+ n-well tie in the PMOS), so no gate is cut and every
+       part of the active lies within a stripe width of a tie.
+     - DRC of ``bridge`` in sign-off, with the kit's latch-up rules.
+
+2 Cases of the second review
+============================
+
+A second review of the plan raised three cases. Each was tried with the
+shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Case
+     - Outcome
+     - Kept as
+   * - 1
+     - The poly resistance of 400 um gates delays the PMOS, and extraction
+       lumps each stripe into one device.
+     - Did not hold for these fingers. Each stripe is contacted at both
+       ends, so the far point lags by about R C / 8 of the stripe. A bridge
+       with every stripe cut into eight segments of salicided poly
+       (``benches/study/gate_ladder.sp``, tt, 3.3 V, 40 cycles, 8.25 ns
+       deadtime) reads 94.8 % and 97.0 % efficiency at k = 0.05 and 0.12,
+       against 94.3 % and 96.0 % with lumped gates. Shoot-through stays
+       below 0.03 % in both.
+     - The stretch rows ``ladder_efficiency`` and ``ladder_shoot_through``,
+       which run the ladder bridge at every corner, both supplies and two
+       couplings.
+   * - 2
+     - The TSD flag stops nothing: ccbridge has only RSTN, active low.
+     - Not built yet. txstage must drive the ccbridge reset from RSTN AND
+       NOT TSD, and with TSD raised both NMOS gates must stay low.
+     - The binding row ``tsd_shutdown`` and its pending row.
+   * - 3
+     - The trip temperature is never simulated with mismatch.
+     - Not built yet. A 4 mV offset in the PTAT mirror moves the trip by
+       about 10 C.
+     - The stretch rows ``tsd_trip_mismatch`` and
+       ``tsd_hysteresis_mismatch``, 30 samples at both supplies, and their
+       pending rows.
+
+3 Findings of the bridge work
+=============================
+
+The charge rule of finding 1 counts Q_need = (2 VDD - abs(Vtp)) C_P from
+small-signal capacitances. With the sized X_D of 2.98 ohm the schematic bridge
+at tt, 3.3 V and k = 0.12 never reaches full ZVS at any fixed deadtime from
+5 ns to 12 ns: the drain is at 0.48 V at best when the NMOS turns on
+(``benches/study/dead_scan.sp``). The two drains swing one after the other,
+and the first overshoots the supply through the PMOS body diode. The same scan
+with X_D = 5 ohm reaches 0.14 V, and with X_D = 8 ohm the body diode conducts
+before turn-on. The rule is kept as planned and the shortfall stands as the
+row ``miss:zvs_charge_rule`` until the closed loop shows where the DLL places
+the turn-on.
