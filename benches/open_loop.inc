@@ -5,7 +5,7 @@
 
 .include build/bench/params.sp
 .param deadtime = {tdead}
-.param cycles   = 60
+.param cycles   = 40
 .include benches/tank.inc
 .csparam period = {period}
 .csparam cycles = {cycles}

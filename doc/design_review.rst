@@ -77,7 +77,7 @@ built names the later work that covers it.
      - 20 to 25 PMOS fingers of 200 um cost about 9 s per cycle.
      - high
      - At most 10 fingers per switch, each a 400 um stripe, with two
-       stripes to a leaf. The reference bridge has 28 devices.
+       stripes to a leaf. The reference bridge has 32 devices.
      - ``doc/budget.md``, measured on the extracted bridge.
    * - 8
      - The kit's DRC deck refuses Magic's npn13G2 and rppd.
@@ -115,15 +115,14 @@ shortest run that could show it.
      - The poly resistance of 400 um gates delays the PMOS, and extraction
        lumps each stripe into one device.
      - Did not hold for these fingers. Each stripe is contacted at both
-       ends, so the far point lags by about R C / 8 of the stripe. A bridge
-       with every stripe cut into eight segments of salicided poly
-       (``benches/study/gate_ladder.sp``, tt, 3.3 V, 40 cycles, 8.25 ns
-       deadtime) reads 94.8 % and 97.0 % efficiency at k = 0.05 and 0.12,
-       against 94.3 % and 96.0 % with lumped gates. Shoot-through stays
-       below 0.03 % in both.
-     - The stretch rows ``ladder_efficiency`` and ``ladder_shoot_through``,
-       which run the ladder bridge at every corner, both supplies and two
-       couplings.
+       ends. A bridge with every stripe cut into eight segments of salicided
+       poly (``benches/study/gate_ladder.sp``, 40 cycles, 8.25 ns deadtime)
+       was run beside the lumped one. At tt and 3.3 V it reads 94.8 % and
+       97.0 % efficiency at k = 0.05 and 0.12, against 94.3 % and 96.0 %
+       lumped. At ss_hot and 2.5 V it reads 91.4 % and 95.5 %, against
+       90.9 % and 94.7 %. Shoot-through stays below 0.06 % in all eight runs,
+       and the drain is lower at NMOS turn-on with the ladder in every run.
+     - The study deck. No row was added, since the case did not hold.
    * - 2
      - The TSD flag stops nothing: ccbridge has only RSTN, active low.
      - Not built yet. txstage must drive the ccbridge reset from RSTN AND
@@ -143,10 +142,44 @@ shortest run that could show it.
 The charge rule of finding 1 counts Q_need = (2 VDD - abs(Vtp)) C_P from
 small-signal capacitances. With the sized X_D of 2.98 ohm the schematic bridge
 at tt, 3.3 V and k = 0.12 never reaches full ZVS at any fixed deadtime from
-5 ns to 12 ns: the drain is at 0.48 V at best when the NMOS turns on
-(``benches/study/dead_scan.sp``). The two drains swing one after the other,
-and the first overshoots the supply through the PMOS body diode. The same scan
-with X_D = 5 ohm reaches 0.14 V, and with X_D = 8 ohm the body diode conducts
-before turn-on. The rule is kept as planned and the shortfall stands as the
-row ``miss:zvs_charge_rule`` until the closed loop shows where the DLL places
-the turn-on.
+5 ns to 12 ns: the drain is at 14.6 % of VDD at best when the NMOS turns on
+(``benches/study/dead_scan.sp``, 60 cycles). The two drains swing one after
+the other, and the first overshoots the supply through the PMOS body diode.
+A variant of the scan with C1 set by hand for X_D = 5 ohm (not committed)
+reached 4.4 %, and one for X_D = 8 ohm had the body diode conducting before
+turn-on. The extracted bridge behaves better: at
+k = 0.12 and 3.3 V the ``bridge_open`` runs read -6.6 %, -5.6 % and -5.1 % at
+tt, ss_hot and ff_cold, so the body diode conducts before turn-on. The
+schematic shortfall stands as the row ``miss:zvs_charge_rule`` until the
+closed loop measures ZVS at k = 0.05.
+
+4 Second measures of the open-loop figures
+==========================================
+
+Each figure of the open-loop benches was compared once with a second measure
+on the schematic bridge (``benches/study/measure_check.sp``, tt, 3.3 V,
+k = 0.12, 40 cycles), at the bench deadtime and at 1 ns, where the legs
+conduct together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Figure
+     - 8.25 ns
+     - 1 ns
+     - Second measure
+   * - shoot_pct
+     - 0.003 %
+     - 48.5 %
+     - 1.5 % and 50.2 % from ammeters in the NMOS sources plus the tank
+       current; the 1.5 % is drain capacitance current at turn-off
+   * - efficiency_pct
+     - 95.99 %
+     - 49.75 %
+     - 96.03 % and 49.86 % from the power burnt in r1, r2 and R_RECT
+   * - vds_on_pct
+     - 16.6 %
+     - 99.5 %
+     - at 1 ns the drain must still be at VDD; a measure on the wrong leg
+       would read near 0 %

@@ -20,7 +20,7 @@ set swadt::tile::plan {
     row_width      6.0
     row_gap        2.0
     row_over       1.0
-    top_via_in     0.35
+    pad_length     2.0
     top_column_gap 5.0
     band           2.0
     pad            3.0
@@ -183,16 +183,16 @@ proc swadt::tile::bridge {} {
             rect metal6 [expr {[lindex $span 0] - $row_over}] $s1 [expr {[lindex $span 1] + $row_over}] \
                 [expr {$s1 + $row_width}]
             foreach strap $strap_set {
-                stack [lindex $strap 0] [expr {$s1 + $top_via_in}] [lindex $strap 1] \
-                    [expr {$s1 + $row_width - $top_via_in}]
+                stack [lindex $strap 0] [expr {$s1 + $row_width / 2.0 - $pad_length / 2.0}] [lindex $strap 1] \
+                    [expr {$s1 + $row_width / 2.0 + $pad_length / 2.0}]
             }
         }
         foreach {net span} $drain_nets strap_set $drain_straps {
             rect metal6 [expr {[lindex $span 0] - $row_over}] $d1 [expr {[lindex $span 1] + $row_over}] \
                 [expr {$d1 + $row_width}]
             foreach strap $strap_set {
-                stack [lindex $strap 0] [expr {$d1 + $top_via_in}] [lindex $strap 1] \
-                    [expr {$d1 + $row_width - $top_via_in}]
+                stack [lindex $strap 0] [expr {$d1 + $row_width / 2.0 - $pad_length / 2.0}] [lindex $strap 1] \
+                    [expr {$d1 + $row_width / 2.0 + $pad_length / 2.0}]
             }
         }
     }

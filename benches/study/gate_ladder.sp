@@ -5,10 +5,6 @@
 * Both bridges run side by side on identical tanks and gate drives. The
 * ladder bridge cuts every stripe into eight segments of salicided poly.
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.temp 27
-.param vdd = 3.3
 .param k   = 0.05
 .include build/bench/params.sp
 .include build/netlist/bridge.spice
@@ -55,10 +51,10 @@ foreach coupling 0.05 0.12
   meas tran einb integ pinb from=t1 to=t2
   meas tran qstb integ istb from=t1 to=t2
   meas tran qddb integ iddb from=t1 to=t2
-  meas tran von1 find v(tx1) when v(nt1)=0.825 rise=last
-  meas tran von2 find v(tx2) when v(nt2)=0.825 rise=last
-  meas tran vonb1 find v(txb1) when v(ntb1)=0.825 rise=last
-  meas tran vonb2 find v(txb2) when v(ntb2)=0.825 rise=last
+  meas tran von1 find v(tx1) when v(nt1)=vdd/4 rise=last
+  meas tran von2 find v(tx2) when v(nt2)=vdd/4 rise=last
+  meas tran vonb1 find v(txb1) when v(ntb1)=vdd/4 rise=last
+  meas tran vonb2 find v(txb2) when v(ntb2)=vdd/4 rise=last
   let lumped_efficiency_pct = 100 * eout / ein
   let lumped_shoot_pct = 100 * qst / qdd
   let lumped_vds_on_pct = 50 * (von1 + von2 + abs(von1 - von2)) / vdd

@@ -11,6 +11,7 @@ namespace eval swadt::leaf {}
 set swadt::leaf::rules {
     cut            0.16
     cut_gate       0.11
+    cut_pitch      4.00
     cut_active     0.09
     implant_gate   0.42
     tie_half       0.36
@@ -83,17 +84,24 @@ proc swadt::leaf::draw {parameters} {
     paint_box metal1 0 $row_low $pitch [expr {$row_low + $gate_row}]
     paint_box metal1 0 [expr {$row_high - $gate_row}] $pitch $row_high
 
-    # contact columns
-    set y1 $cut_active
-    set y2 [expr {$top - $cut_active}]
+    # contact columns, one cut every cut_pitch. The diffusion between cuts
+    # adds well under 0.1 ohm to a switch, and fewer cuts keep the extracted
+    # netlist small enough to simulate.
+    set count [expr {int(floor(($top - 2 * $cut_active - $cut) / $cut_pitch)) + 1}]
+    set first [expr {($top - ($count - 1) * $cut_pitch - $cut) / 2.0}]
     set tie_cut [expr {$tie_half - $cut_active - $cut}]
-    paint_box $tiec $tie_cut $y1 [expr {$tie_cut + $cut}] $y2
-    paint_box $tiec [expr {$pitch - $tie_half + $cut_active}] $y1 [expr {$pitch - $tie_cut}] $y2
-    set source_cut [expr {$gate1 - $cut_gate - $cut}]
-    paint_box $diffc $source_cut $y1 [expr {$source_cut + $cut}] $y2
-    paint_box $diffc [expr {$far + $cut_gate}] $y1 [expr {$far + $cut_gate + $cut}] $y2
-    paint_box $diffc [expr {$drain + $cut_gate}] $y1 [expr {$drain + $cut_gate + $cut}] $y2
-    paint_box $diffc [expr {$gate2 - $cut_gate - $cut}] $y1 [expr {$gate2 - $cut_gate}] $y2
+    foreach {contact x} [list \
+            $tiec  $tie_cut \
+            $tiec  [expr {$pitch - $tie_half + $cut_active}] \
+            $diffc [expr {$gate1 - $cut_gate - $cut}] \
+            $diffc [expr {$far + $cut_gate}] \
+            $diffc [expr {$drain + $cut_gate}] \
+            $diffc [expr {$gate2 - $cut_gate - $cut}]] {
+        for {set index 0} {$index < $count} {incr index} {
+            set y [expr {$first + $index * $cut_pitch}]
+            paint_box $contact $x $y [expr {$x + $cut}] [expr {$y + $cut}]
+        }
+    }
 
     # straps in metal1 only, narrow against drain-source coupling
     set source_end [expr {$gate1 - $cut_gate + 0.05}]

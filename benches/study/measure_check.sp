@@ -1,14 +1,13 @@
-* shoot_ammeter: shoot-through measure against ammeters in the NMOS sources
+* measure_check: open-loop measures against second measures on the schematic
 * ============================================================================
-* shoot_ammeter.sp   second measure of the shoot-through charge
+* measure_check.sp   second measures of the open-loop bench figures
 * ============================================================================
 * The schematic bridge is drawn here with each NMOS source on its own
 * ammeter. While a leg's NMOS gate is on, its PMOS current must equal the
 * NMOS source current plus the current that leaves the drain for the tank.
+* The bridge output power must equal the power burnt in r1, r2 and R_RECT.
+* With a 1 ns deadtime each NMOS turns on with its drain still near VDD.
 
-.lib cornerMOShv.lib mos_tt
-.temp 27
-.param vdd = 3.3
 .param k   = 0.12
 .include build/bench/params.sp
 .param deadtime = {tdead}
@@ -16,6 +15,11 @@
 .include benches/tank.inc
 .csparam period = {period}
 .csparam cycles = {cycles}
+.csparam vdd    = {vdd}
+.csparam tdead  = {tdead}
+.csparam r1     = {r1}
+.csparam r2     = {r2}
+.csparam rrect  = {rrect}
 
 XMP1 TX1 TX2 VDDP1 VDDP1 sg13_hv_pmos w={p_finger_w} l={p_length} ng=1 m={p_fingers}
 XMP2 TX2 TX1 VDDP2 VDDP2 sg13_hv_pmos w={p_finger_w} l={p_length} ng=1 m={p_fingers}
@@ -24,16 +28,14 @@ XMN2 TX2 NT2 N2 VSS sg13_hv_nmos w={n_finger_w} l={n_length} ng=1 m={n_fingers}
 VN1 N1 0 0
 VN2 N2 0 0
 
-.save v(tx1) v(tx2) v(nt1) v(nt2) v(vddp1) i(vp1) i(vp2) i(vl1) i(vn1) i(vn2)
+.save v(tx1) v(tx2) v(nt1) v(nt2) v(vddp1) v(s3) i(vp1) i(vp2) i(vl1) i(vn1) i(vn2) i(vg1) i(vg2) @r2[i]
 .tran {period/2000} {cycles*period}
 
 .control
 set num_threads=1
-foreach dead default 1e-9
-  if $dead ne default
-    alterparam deadtime = $dead
-    reset
-  end
+foreach dead $&tdead 1e-9
+  alterparam deadtime = $dead
+  reset
   run
   let t1 = (cycles - 5) * period
   let t2 = cycles * period
@@ -47,8 +49,21 @@ foreach dead default 1e-9
   meas tran qdd integ idd from=t1 to=t2
   let shoot_pct = 100 * qst / qdd
   let kcl_pct = 100 * qkcl / qdd
+
+  let pout = (v(tx1) - v(tx2)) * i(vl1)
+  let pin  = -v(vddp1) * (i(vp1) + i(vp2)) - v(nt1) * i(vg1) - v(nt2) * i(vg2)
+  let pburn = i(vl1) * i(vl1) * r1 + @r2[i] * @r2[i] * r2 + v(s3) * v(s3) / rrect
+  meas tran eout integ pout from=t1 to=t2
+  meas tran ein integ pin from=t1 to=t2
+  meas tran eburn integ pburn from=t1 to=t2
+  let efficiency_pct = 100 * eout / ein
+  let balance_pct = 100 * eburn / ein
+
+  meas tran von1 find v(tx1) when v(nt1)=vdd/4 rise=last
+  meas tran von2 find v(tx2) when v(nt2)=vdd/4 rise=last
+  let vds_on_pct = 50 * (von1 + von2 + abs(von1 - von2)) / vdd
   echo deadtime $dead
-  print shoot_pct kcl_pct
+  print shoot_pct kcl_pct efficiency_pct balance_pct vds_on_pct
   destroy all
 end
 .endc

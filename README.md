@@ -37,7 +37,7 @@ The files are arranged as follows.
 | `specs/` | spec files, one `key value` a line in SI units |
 | `cells/` | leaf schematics and the Magic Tcl that draws the leaves (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
-| `benches/` | ngspice decks run by `signoff` |
+| `benches/` | ngspice decks run by `signoff`; `benches/study/` holds decks run once by `benches/study/run.sh DECK CORNER VDD` for the design review |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
 | `tests/` | tcltest suites, `tests/cases/` for own inputs |
 | `doc/` | design review table and simulation budget |
