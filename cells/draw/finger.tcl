@@ -34,7 +34,9 @@ proc swadt::leaf::paint_box {layer x1 y1 x2 y2} {
 # The leaf holds two gate stripes around one drain, and a half source stripe
 # at each side. Leaves abut at the source stripes, whose halves then form one
 # stripe with a butted tie along its middle, so every part of the active lies
-# within a stripe width of a tie and no tie cuts a gate.
+# within a stripe width of a tie and no tie cuts a gate. The stripes are
+# painted in the kit's sg13_hv device types instead of being placed from its
+# generator, because the generator draws no tie inside a source stripe.
 
 proc swadt::leaf::draw {parameters} {
     variable rules
