@@ -40,6 +40,20 @@ proc swadt::tile::stack {x1 y1 x2 y2} {
     }
 }
 
+# One top metal row over a span of leaves, with a via stack on each of the
+# given straps.
+proc swadt::tile::row {y span straps} {
+    variable plan
+    dict with plan {}
+    rect metal6 [expr {[lindex $span 0] - $row_over}] $y [expr {[lindex $span 1] + $row_over}] \
+        [expr {$y + $row_width}]
+    set middle [expr {$y + $row_width / 2.0}]
+    foreach strap $straps {
+        stack [lindex $strap 0] [expr {$middle - $pad_length / 2.0}] [lindex $strap 1] \
+            [expr {$middle + $pad_length / 2.0}]
+    }
+}
+
 proc swadt::tile::port_label {text layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $text c $layer
@@ -180,20 +194,10 @@ proc swadt::tile::bridge {} {
         set s1 [expr {$start + $index * $period}]
         set d1 [expr {$s1 + $row_width + $row_gap}]
         foreach {net span} $source_nets strap_set $source_straps {
-            rect metal6 [expr {[lindex $span 0] - $row_over}] $s1 [expr {[lindex $span 1] + $row_over}] \
-                [expr {$s1 + $row_width}]
-            foreach strap $strap_set {
-                stack [lindex $strap 0] [expr {$s1 + $row_width / 2.0 - $pad_length / 2.0}] [lindex $strap 1] \
-                    [expr {$s1 + $row_width / 2.0 + $pad_length / 2.0}]
-            }
+            row $s1 $span $strap_set
         }
         foreach {net span} $drain_nets strap_set $drain_straps {
-            rect metal6 [expr {[lindex $span 0] - $row_over}] $d1 [expr {[lindex $span 1] + $row_over}] \
-                [expr {$d1 + $row_width}]
-            foreach strap $strap_set {
-                stack [lindex $strap 0] [expr {$d1 + $row_width / 2.0 - $pad_length / 2.0}] [lindex $strap 1] \
-                    [expr {$d1 + $row_width / 2.0 + $pad_length / 2.0}]
-            }
+            row $d1 $span $strap_set
         }
     }
 
