@@ -183,3 +183,53 @@ conduct together.
      - 99.5 %
      - at 1 ns the drain must still be at VDD; a measure on the wrong leg
        would read near 0 %
+
+5 Trial of a DLL controller
+===========================
+
+Before the controller leaves are drawn, a first cut of the two DLL halves was
+tried on the schematic bridge and the tank (``benches/study/dll_loop.sp``,
+tt, 3.3 V, k = 0.12, 60 cycles from reset with VCTRL at 0 V). Its bias
+resistors and C_F are ideal, and it holds 98 MOS devices in the two halves and
+7 shared, against the budget of 100. Each half gates its clock, a delayed clock
+and the inverted output of one current-starved VCDL stage into a NAND4 with
+RSTN, drives its NMOS gate through one 100 um / 250 um inverter, and compares
+the other leg's drain, delayed by one long-channel inverter, with the other
+half's delayed clock. The runs, each with one value changed from the one
+before, taught the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Variant
+     - Outcome
+   * - steal device 0.3 um / 8 um, C_F = 1 pF, 4 um clock delay
+     - VCTRL stops at the pump's ceiling of 2.55 V after 20 cycles. The
+       non-overlap delay of 7.4 ns is far too long.
+   * - clock delay of 1 um inverters (2.6 ns)
+     - VCTRL again at 2.53 V. The drain bottoms out at 0.47 V and turns back,
+       the same shortfall as section 3, so the loop keeps pumping up and
+       reads 18.6 % at turn-on. With C1 set for X_D = 5 ohm it reads 7.8 %
+       (efficiency 93.4 %), still at the ceiling. On the extracted bridge it
+       reads -4.8 % (efficiency 93.2 %, controller current 114 uA), also at
+       the ceiling.
+   * - steal device 1 um / 4 um
+     - The VCDL now reaches half a period. Once a half is duty-limited, its
+       late transition falls inside the other half's window, and the detector
+       pumps up on every cycle: 99 % at turn-on and 44 % efficiency.
+   * - UP also gated by the own gate being low
+     - No run-away, VCTRL settles near 1.3 V, but the gate path (NAND4 and
+       the large inverter) takes 2.4 ns against a non-overlap of 2.5 ns, and
+       the steep end of the VCDL gives a loop gain above 1: the halves dither
+       at the duty limit and switch hard (efficiency 56 %).
+   * - C_F = 10 pF and 2 um clock delay
+     - Too slow: VCTRL reaches 0.71 V after 60 cycles, the VCDL gives about
+       20 ns at that point, and the bridge rings several times a half
+       period.
+
+The controller work must therefore give the non-overlap delay a margin over
+the gate path delay at every corner, keep the VCDL gain at the lock point low
+enough for g below 1 with a pump that still slews from reset within about 40
+cycles, and start the VCDL range close to the lock point. None of these runs
+is a sign-off figure.
