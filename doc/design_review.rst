@@ -190,8 +190,8 @@ conduct together.
 Before the controller leaves are drawn, a first cut of the two DLL halves was
 tried on the schematic bridge and the tank (``benches/study/dll_loop.sp``,
 tt, 3.3 V, k = 0.12, 60 cycles from reset with VCTRL at 0 V). Its bias
-resistors and C_F are ideal, and it holds 98 MOS devices in the two halves and
-7 shared, against the budget of 100. Each half gates its clock, a delayed clock
+resistors and C_F are ideal, and it holds 102 MOS devices in the two halves
+and 7 shared, against the budget of 100. Each half gates its clock, a delayed clock
 and the inverted output of one current-starved VCDL stage into a NAND4 with
 RSTN, drives its NMOS gate through one 100 um / 250 um inverter, and compares
 the other leg's drain, delayed by one long-channel inverter, with the other
@@ -220,9 +220,10 @@ before, taught the following.
        pumps up on every cycle: 99 % at turn-on and 44 % efficiency.
    * - UP also gated by the own gate being low
      - No run-away, VCTRL settles near 1.3 V, but the gate path (NAND4 and
-       the large inverter) takes 2.4 ns against a non-overlap of 2.5 ns, and
-       the steep end of the VCDL gives a loop gain above 1: the halves dither
-       at the duty limit and switch hard (efficiency 56 %).
+       the large inverter) takes 2.4 ns against a non-overlap of 2.5 ns. The
+       halves alternate between UP and DN cycles near the duty limit and
+       switch hard (efficiency 56 %). A loop gain above 1 at the steep end of
+       the VCDL is the likely cause; the VCDL slope was not measured.
    * - C_F = 10 pF and 2 um clock delay
      - Too slow: VCTRL reaches 0.71 V after 60 cycles, the VCDL gives about
        20 ns at that point, and the bridge rings several times a half
