@@ -228,6 +228,15 @@ before, taught the following.
      - Too slow: VCTRL reaches 0.71 V after 60 cycles, the VCDL gives about
        20 ns at that point, and the bridge rings several times a half
        period.
+   * - stage capacitor 4 um / 8 um, steal device 0.5 um / 8 um, C_F = 2 pF,
+       stronger NAND4 (as committed)
+     - The stage alone (``benches/study/vcdl_sweep.sp`` with these values)
+       gives 36 ns at 0 V, 50 ns at 1.5 V and 71 ns at 1.8 V. The loop locks:
+       VCTRL settles at 1.74 V by cycle 40 on the schematic bridge, which
+       reads 23 % at turn-on (12 % with C1 set for X_D = 5 ohm), 94.1 %
+       efficiency and 120 uA in the controller. With the extracted netlist of
+       the last sign-off run included in place of the schematic, it settles at
+       1.75 V and reads -2.5 %, 93.9 % and 119 uA.
 
 The controller work must therefore give the non-overlap delay a margin over
 the gate path delay at every corner, keep the VCDL gain at the lock point low

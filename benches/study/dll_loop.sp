@@ -7,7 +7,7 @@
 
 .param k      = 0.12
 .param cycles = 60
-.param cf     = 10p
+.param cf     = 2p
 .param rbias  = 300k
 .param rpump  = 300k
 .include build/bench/params.sp
@@ -76,18 +76,18 @@ Xd2 nckd ckd vdd vss inv wn=0.5u wp=1u nl=2u pl=2u
 * VCDL bias: R_bias into an NMOS diode, VCTRL steals from it
 Rb vdd nb {rbias}
 XMb nb nb vss vss sg13_hv_nmos w=1u l=2u ng=1
-XMc nb vctrl vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMc nb vctrl vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 
 * one VCDL stage: starved pull-down, then two fast inverters
 XMsp x ck vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMsn x ck s vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMss s nb vss vss sg13_hv_nmos w=1u l=2u ng=1
-XMcap vss x vss vss sg13_hv_nmos w=4u l=4u ng=1
+XMcap vss x vss vss sg13_hv_nmos w=4u l=8u ng=1
 Xv1 x vo vdd vss inv
 Xv2 vo nvo vdd vss inv
 
 * duty limiter with reset, and the gate buffer on VDRV
-Xand ck ckd nvo rstn nt_b vdd vss nand4
+Xand ck ckd nvo rstn nt_b vdd vss nand4 wn=8u wp=6u
 Xbuf nt_b nt vdrv vss inv wn=100u wp=250u
 
 * phase detector: a = drain of the other leg fell, delayed by one stage.
