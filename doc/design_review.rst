@@ -236,10 +236,15 @@ before, taught the following.
        reads 23 % at turn-on (12 % with C1 set for X_D = 5 ohm), 94.1 %
        efficiency and 120 uA in the controller. With the extracted netlist of
        the last sign-off run included in place of the schematic, it settles at
-       1.75 V and reads -2.5 %, 93.9 % and 119 uA.
+       1.75 V and reads -2.5 %, 93.9 % and 119 uA. The same at ss_hot and
+       2.5 V settles at 1.67 V but turns on at 56 % of VDD (93.1 %, 65 uA),
+       so the lock point is not yet ZVS over corners. At ff_cold and 3.3 V
+       ngspice found no starting point (timestep too small at the clock
+       inverter), with KLU and without.
 
 The controller work must therefore give the non-overlap delay a margin over
 the gate path delay at every corner, keep the VCDL gain at the lock point low
 enough for g below 1 with a pump that still slews from reset within about 40
-cycles, and start the VCDL range close to the lock point. None of these runs
-is a sign-off figure.
+cycles, start the VCDL range close to the lock point, and place the lock
+point at ZVS at ss_hot and 2.5 V as well. None of these runs is a sign-off
+figure.
