@@ -7,6 +7,7 @@
 .param deadtime = {tdead}
 .param cycles   = 40
 .include benches/tank.inc
+.include benches/drive.inc
 .csparam period = {period}
 .csparam cycles = {cycles}
 .csparam vdd    = {vdd}

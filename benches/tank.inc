@@ -1,20 +1,15 @@
 * ============================================================================
-* tank.inc   coupled tank, load, supplies and bench gate drive
+* tank.inc   coupled tank, load and supplies
 * ============================================================================
 * Needs build/bench/params.sp, vdd, k and the node names of the bridge ports.
 
 .param period = {1/freq}
-.param edge   = 0.2n
 .param rrect  = {rrect_nom*k/knom}
 
 * supplies, one ammeter a leg
 VP1  VDDP1 0 {vdd}
 VP2  VDDP2 0 {vdd}
 VGND VSS   0 0
-
-* NMOS gates, one leg a half period, each after the deadtime
-VG1 NT1 0 PULSE(0 {vdd} {deadtime} {edge} {edge} {period/2-deadtime-edge} {period})
-VG2 NT2 0 PULSE(0 {vdd} {period/2+deadtime} {edge} {edge} {period/2-deadtime-edge} {period})
 
 * primary with its series capacitor, secondary with C_A and R_RECT
 VL1 TX1 P1 0

@@ -10,6 +10,7 @@ Xbridge TX1 TX2 NT1 NT2 VDDP1 VDDP2 VSS bridge
 .param deadtime = {tdead}
 .param cycles   = 60
 .include benches/tank.inc
+.include benches/drive.inc
 .csparam period = {period}
 .csparam cycles = {cycles}
 .csparam vdd    = {vdd}

@@ -12,7 +12,6 @@
 .param rpump  = 300k
 .include build/bench/params.sp
 .include build/netlist/bridge.spice
-.param deadtime = {tdead}
 .csparam period = {1/freq}
 .csparam cycles = {cycles}
 .csparam vdd    = {vdd}
@@ -129,21 +128,7 @@ XH1 CLK  CK1D NCK1D NCK2D TX2 NT1B NT2B NT1 VCTRL1 RSTN RSTB PBP NBP VDDC VDRV V
 XH2 CLKB CK2D NCK2D NCK1D TX1 NT2B NT1B NT2 VCTRL2 RSTN RSTB PBP NBP VDDC VDRV VSS half
 
 Xbridge TX1 TX2 NT1 NT2 VDDP1 VDDP2 VSS bridge
-.param edge = 0.2n
-.param rrect = {rrect_nom*k/knom}
-VP1  VDDP1 0 {vdd}
-VP2  VDDP2 0 {vdd}
-VGND VSS   0 0
-VL1 TX1 P1 0
-C1  P1  P2  {c1}
-R1  P2  P3  {r1}
-L1  P3  TX2 {l1}
-L2  S1  0   {l2}
-C2  S1  S2  {c2}
-R2  S2  S3  {r2}
-CA  S3  0   {ca}
-RL  S3  0   {rrect}
-K12 L1 L2 {k}
+.include benches/tank.inc
 
 .save v(tx1) v(tx2) v(nt1) v(nt2) v(vctrl1) v(vctrl2) i(vp1) i(vp2) i(vl1) i(vdc) i(vdr)
 .tran {0.5/freq/1000} {cycles/freq}

@@ -17,6 +17,7 @@
 
 .subckt rig TX1 TX2 NT1 NT2 VDDP1 VDDP2 VSS
 .include benches/tank.inc
+.include benches/drive.inc
 .ends rig
 
 XA TX1 TX2 NT1 NT2 VDDP1 VDDP2 VSS bridge

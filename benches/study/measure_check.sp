@@ -13,6 +13,7 @@
 .param deadtime = {tdead}
 .param cycles   = 40
 .include benches/tank.inc
+.include benches/drive.inc
 .csparam period = {period}
 .csparam cycles = {cycles}
 .csparam vdd    = {vdd}
