@@ -19,7 +19,7 @@ all: size layout
 
 size: $(SIZING)
 
-$(SIZING) build/bench/params.sp: $(SPEC) char/mos_hv.tab cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
+$(SIZING) build/bench/params.sp: $(SPEC) char/mos_hv.tab char/qtrans.tab cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
 	$(SWADT) size $(SPEC)
 
 layout: $(GDS) $(NETLIST)

@@ -26,13 +26,15 @@ built names the later work that covers it.
        transition can draw about 26 pC against 58 pC to 70 pC needed.
      - high
      - swadt sizes the primary reactance X_D, the least that gives
-       Q_max >= 2 Q_need at k = 0.05 at every corner and supply. The
-       reference spec gets X_D = 2.98 ohm, bound by ff_cold at 3.3 V.
+       Q_max >= 2 Q_need at each of 26 couplings from k_min to k_max, at
+       every corner and supply, with Q_need from the large-signal charge
+       table (section 3). The reference spec gets X_D = 7.02 ohm, bound at
+       k = 0.09, ff_cold, 3.3 V.
      - ``tests/link.test`` (26 pC at X_D = 0 and 211 pC at X_D = 5 ohm,
        within 5 %); ``tests/sizing.test`` (X_D is the least that meets the
-       rule, and the bounding corner follows two tables given in opposite
-       orders). The .ac tank check over 26 couplings follows with the
-       planted faults. See section 2 for what the rule leaves out.
+       rule against a hand Q_need, and the binding corner follows two
+       charge tables given in opposite orders). The .ac tank check over 26
+       couplings follows with the planted faults.
    * - 2
      - A correct ZVS figure fails its limit by its sign.
      - Body-diode conduction after a long deadtime reads vds_on_pct of
@@ -47,10 +49,12 @@ built names the later work that covers it.
      - From rest the two tank modes decay over about 10 cycles at k = 0.05
        and beat every 41 to 48 cycles.
      - high
-     - The closed-loop benches start from the tank's steady state with
-       ``uic``. The open-loop benches of the bridge run 60 cycles from rest
-       and measure the last 5.
-     - The tank state of the closed-loop work, which follows.
+     - Every bench starts from the tank's steady state with ``uic`` and the
+       element ICs that swadt writes for each corner, supply and coupling.
+       ``bridge_open`` does so with a 12-cycle window.
+     - ``tests/preset.test`` (the preset against 100 cycles of ngspice from
+       rest, within 2 % and 1 degree); the extracted check of section 6;
+       the closed-loop benches, which follow.
    * - 4
      - Loop bandwidth from reset shows the tank, not the loop.
      - tt, 3.3 V, k = 0.12: the fit gives 160 kHz to 250 kHz against a
@@ -77,7 +81,7 @@ built names the later work that covers it.
      - 20 to 25 PMOS fingers of 200 um cost about 9 s per cycle.
      - high
      - At most 10 fingers per switch, each a 400 um stripe, with two
-       stripes to a leaf. The reference bridge has 32 devices.
+       stripes to a leaf. The reference bridge has 36 devices.
      - ``doc/budget.md``, measured on the extracted bridge.
    * - 8
      - The kit's DRC deck refuses Magic's npn13G2 and rppd.
@@ -136,22 +140,130 @@ shortest run that could show it.
        ``tsd_hysteresis_mismatch``, 30 samples at both supplies, and their
        pending rows.
 
-3 Findings of the bridge work
-=============================
+3 Transition charge and the deadtime scan
+=========================================
 
-The charge rule of finding 1 counts Q_need = (2 VDD - abs(Vtp)) C_P from
-small-signal capacitances. With the sized X_D of 2.98 ohm the schematic bridge
-at tt, 3.3 V and k = 0.12 never reaches full ZVS at any fixed deadtime from
-5 ns to 12 ns: the drain is at 14.6 % of VDD at best when the NMOS turns on
-(``benches/study/dead_scan.sp``, 60 cycles). The two drains swing one after
-the other, and the first overshoots the supply through the PMOS body diode.
-A variant of the scan with C1 set by hand for X_D = 5 ohm (not committed)
-reached 4.4 %, and one for X_D = 8 ohm had the body diode conducting before
-turn-on. The extracted bridge behaves better: at
-k = 0.12 and 3.3 V the ``bridge_open`` runs read -6.6 %, -5.6 % and -5.1 % at
-tt, ss_hot and ff_cold, so the body diode conducts before turn-on. The
-schematic shortfall stands as the row ``miss:zvs_charge_rule`` until the
-closed loop measures ZVS at k = 0.05.
+The charge rule of finding 1 first took Q_need = (2 VDD - abs(Vtp)) C_P
+from small-signal capacitances. With the X_D of 2.98 ohm that it gave, the
+extracted bridge never reached full ZVS at k = 0.05 (finding 11). The reason
+is the gate resistance of the 400 um stripes. The kit's PSP models put
+rshg = 20 ohm/sq (NMOS) and 40 ohm/sq (PMOS) behind each stripe contacted at
+both ends, about 1.5 kohm and 3.3 kohm, so a stripe's own gate takes 1.2 ns
+(NMOS) and 2.3 ns (PMOS) to follow its terminal. The turning-off NMOS and the
+cross-coupled PMOS, whose gate is the other drain, go on conducting for that
+long, and the tank current is spent on them before the drains move.
+
+``char/qtrans.sp`` therefore measures the charge of one whole transition on a
+bridge core of the drawn stripes: a constant tank current, MN2's gate falling
+with the bench edge, and the charge until the other drain crosses 0 V. It is
+run at every corner and supply for PMOS shares of 0.2, 0.5 and 0.8 and
+currents of 0.5 uA to 16 uA per um of switch width (``char/qtrans.tab``). At
+tt and 3.3 V the charge rises from 9.3 fC/um at 0.5 uA/um to 67.6 fC/um at
+16 uA/um (share 0.5), so most of it is time, about 3.5 ns at the currents of
+the design. swadt takes Q_need at the mean current of the transition window,
+I_tr = I_pk sin^2(phi) / phi. At the reference widths and 20 mA the table gives
+125.7 pC against 126.0 pC from a transient of the drawn widths
+(``tests/charge.test``).
+
+With charge_margin = 2 the rule gives X_D = 7.02 ohm and R_RECT,nom =
+95.45 ohm. The least ratio falls at k = 0.09, ff_cold, 3.3 V, not at k_min.
+The scan (``benches/study/dead_scan.tcl``, table in
+``benches/study/dead_scan.tab``) ran the extracted bridge of ``signoff sim``
+from the tank preset, 12 cycles a run, on a 1 ns grid from 3 ns to 15 ns and
+then four bisection steps on each edge of the window and on the least value.
+It gave the following at k_min and at the coupling of the least ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 16 18
+
+   * - Point
+     - Best vds_on
+     - At
+     - Window within 10 %
+     - Predicted deadtime
+     - Efficiency at best
+   * - tt, 2.5 V, k 0.05
+     - -33.3 %
+     - 3.86 ns
+     - 3.50 to 9.56 ns
+     - 6.73 ns
+     - 90.2 %
+   * - tt, 3.3 V, k 0.05
+     - -26.1 %
+     - 4.44 ns
+     - 4.12 to 10.12 ns
+     - 7.45 ns
+     - 91.4 %
+   * - tt, 2.5 V, k 0.09
+     - -27.3 %
+     - 4.89 ns
+     - 4.19 to 10.25 ns
+     - 7.11 ns
+     - 93.6 %
+   * - tt, 3.3 V, k 0.09
+     - -22.9 %
+     - 5.44 ns
+     - 4.81 to 10.69 ns
+     - 7.86 ns
+     - 94.3 %
+   * - ss_hot, 2.5 V, k 0.05
+     - -27.0 %
+     - 3.86 ns
+     - 3.44 to 9.38 ns
+     - 6.55 ns
+     - 87.5 %
+   * - ss_hot, 3.3 V, k 0.05
+     - -21.2 %
+     - 4.30 ns
+     - 4.00 to 9.94 ns
+     - 7.22 ns
+     - 88.8 %
+   * - ss_hot, 2.5 V, k 0.09
+     - -24.3 %
+     - 4.86 ns
+     - 4.12 to 10.12 ns
+     - 7.03 ns
+     - 91.9 %
+   * - ss_hot, 3.3 V, k 0.09
+     - -19.1 %
+     - 5.30 ns
+     - 4.75 to 10.56 ns
+     - 7.72 ns
+     - 92.7 %
+   * - ff_cold, 2.5 V, k 0.05
+     - -36.4 %
+     - 4.11 ns
+     - 3.75 to 9.81 ns
+     - 7.03 ns
+     - 91.9 %
+   * - ff_cold, 3.3 V, k 0.05
+     - -28.8 %
+     - 4.74 ns
+     - 4.44 to 10.44 ns
+     - 7.79 ns
+     - 92.8 %
+   * - ff_cold, 2.5 V, k 0.09
+     - -27.3 %
+     - 5.00 ns
+     - 4.38 to 10.44 ns
+     - 7.36 ns
+     - 94.6 %
+   * - ff_cold, 3.3 V, k 0.09
+     - -22.3 %
+     - 5.67 ns
+     - 5.12 to 10.94 ns
+     - 8.17 ns
+     - 95.1 %
+
+Every point reaches ground before turn-on, with the body diode conducting,
+and the window is 5.8 ns to 6.1 ns wide everywhere. The DLL must hold the
+deadtime between about 5.1 ns and 9.4 ns to stay inside all twelve windows.
+swadt's predicted deadtime, the middle of its estimated window, lies inside
+every measured window, 2.3 ns to 2.9 ns after the measured best. The margin
+of 2 was kept, because the windows are wide at every point and efficiency
+stays within the limit at the worst point. ``miss:zvs_charge_rule`` has
+left the pending list.
 
 4 Second measures of the open-loop figures
 ==========================================
@@ -248,3 +360,132 @@ enough for g below 1 with a pump that still slews from reset within about 40
 cycles, start the VCDL range close to the lock point, and place the lock
 point at ZVS at ss_hot and 2.5 V as well. None of these runs is a sign-off
 figure.
+
+6 Findings of later work
+========================
+
+The findings below came from the first landed bridge and the studies after
+the plan review. Each row names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 10
+     - The output power missed its target: 79.4 mW into R_RECT for 100 mW.
+     - R_RECT,nom is solved on the link model for the target power into
+       R_RECT at k_nom, vdd_max and tt, with one PMOS and one NMOS
+       on-resistance in series, together with X_D until both settle. The
+       reference spec gets 100.0 mW into R_RECT and 118.9 mW out of the
+       bridge.
+     - ``tests/link.test`` (the power at the solution within 1 % for three
+       switch resistances, and within 2 % of an ngspice .ac of the bench
+       tank driven by 4 VDD / pi through 1.8 ohm); ``bridge_open`` prints
+       p_load_mw, 98.2 mW at tt, 3.3 V, k 0.12 against the predicted
+       100.0 mW (``signoff sim``, 1.8 % low).
+   * - 11
+     - The small-signal charge rule left no full ZVS at low coupling.
+     - Q_need from the large-signal table ``char/qtrans.tab`` and X_D sized
+       on it (section 3).
+     - The deadtime scan of section 3: at most 5 % at all twelve points;
+       ``bridge_open`` stretch rows at k 0.05, 0.09 and 0.12.
+   * - 14
+     - X_D was sized at k_min, which is not the coupling of the least
+       ratio.
+     - X_D is sized on the least ratio over 26 couplings at every corner
+       and supply, and swadt prints where it falls (k = 0.09, ff_cold,
+       3.3 V). The project rows ``zvs_least`` and ``zvs_2v5_least`` repeat
+       zvs and zvs_2v5 at k = 0.09 and stay pending until the controller
+       exists.
+     - ``tests/sizing.test`` (the 26 couplings, the least entry from
+       unequal ratios in both orders, the binding corner from two charge
+       tables in opposite orders); the scan of section 3.
+   * - 15
+     - The link model left out the switch resistance.
+     - One PMOS and one NMOS on-resistance in series with the primary: tt
+       for the power solve, each corner and supply for the charge rule and
+       the preset.
+     - ``tests/link.test`` (power balance with the switch loss, phase of
+       Z_EQ + r_sw); ``tests/sizing.test`` (X_D against a hand ratio with
+       the switches); ``tests/preset.test``.
+   * - 16
+     - Open-loop runs were read inside the start-up transient.
+     - ``bridge_open`` starts from the tank preset of its corner, supply
+       and coupling with ``uic`` and reads cycles 8 to 12.
+     - ``tests/preset.test`` (the preset against cycle 100 of an
+       ideal-switch run from rest, within 2 % and 1 degree, and the
+       selection in ngspice); the extracted comparison of section 7.
+   * - 17
+     - The scan and the new runs were outside the budget.
+     - The scan is a study outside CI, started from the preset and searched
+       by bisection. ``bridge_open`` in CI runs 18 points of 12 cycles.
+     - ``doc/budget.md``.
+   * - 23
+     - The benches' print step capped ngspice's internal step.
+     - ``bridge_open`` uses T/1000, the coarsest step of the comparison in
+       ``doc/budget.md`` whose figures stay within 0.1 point (efficiency,
+       shoot-through) and 1 point (vds_on_pct) of T/2000 at every point.
+     - ``benches/study/step_check.sh`` and its table in ``doc/budget.md``.
+
+7 Tank preset against long extracted runs
+=========================================
+
+The preset was checked once against the extracted bridge run from rest
+(``benches/study/preset_check.sh``, which takes the ``bridge_open`` decks of
+``signoff sim``, drops ``uic`` and runs 100 cycles). The table compares the
+fundamental of the tank current over cycle 100 with the preset's, at k_min
+with the predicted deadtime. The preset's phase refers to the clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Point
+     - Preset
+     - Cycle 100
+     - Amplitude off
+     - Phase off
+   * - tt, 2.5 V
+     - 99.77 mA, 68.10 deg
+     - 97.77 mA, 69.25 deg
+     - +2.04 %
+     - -1.15 deg
+   * - tt, 3.3 V
+     - 133.14 mA, 66.80 deg
+     - 130.56 mA, 67.64 deg
+     - +1.97 %
+     - -0.84 deg
+   * - ss_hot, 2.5 V
+     - 97.06 mA, 68.71 deg
+     - 94.95 mA, 69.85 deg
+     - +2.22 %
+     - -1.15 deg
+   * - ss_hot, 3.3 V
+     - 129.73 mA, 67.46 deg
+     - 127.12 mA, 68.32 deg
+     - +2.05 %
+     - -0.86 deg
+   * - ff_cold, 2.5 V
+     - 101.41 mA, 67.42 deg
+     - 99.48 mA, 68.51 deg
+     - +1.95 %
+     - -1.08 deg
+   * - ff_cold, 3.3 V
+     - 134.99 mA, 66.08 deg
+     - 132.45 mA, 66.84 deg
+     - +1.91 %
+     - -0.76 deg
+
+At tt and 3.3 V the preset meets 2 % and 1 degree. At tt and 2.5 V it is
+2.04 % and 1.15 degrees off, and the worst residual is ss_hot at 2.5 V,
+2.22 % and 1.15 degrees. The ideal-switch model leaves out the body-diode
+conduction and the extracted wiring, so the real tank runs about 2 % lower.
+The shortfall stands as ``miss:preset_extracted``. Against its own
+ideal-switch bridge in ngspice the preset agrees within 0.1 % and 0.01
+degrees (``tests/preset.test``), so the offset is the model's and not the
+harmonic sum's. The bench reads cycles 8 to 12, by when the slower tank mode
+has decayed about twofold at k_min.

@@ -34,25 +34,25 @@ proc swadt::link::cabs {a} {
 }
 
 # ----------------------------------------------------------------------------
-# Tank elements from the spec and a primary reactance
+# Tank elements from the spec, a primary reactance and a load
 # ----------------------------------------------------------------------------
-# R_RECT,nom is set so that Re(Z_EQ) at k_nom takes the power at vdd_max from
-# the bridge fundamental 4 VDD / pi, with C_A fixed at |Z_CA| = ca_ratio
-# R_RECT,nom. Re(Z_EQ) falls monotonically with R_RECT,nom, from
-# r1 + (omega M)^2 / r2 at zero, so one bisection finds it.
+# C1 leaves the primary inductive by x_d at the frequency, C2 resonates with
+# L2, and C_A is fixed at |Z_CA| = ca_ratio R_RECT,nom.
 
-proc swadt::link::tank {spec x_d} {
+proc swadt::link::tank {spec x_d rrect_nom} {
     set pi    [expr {acos(-1)}]
     set omega [expr {2 * $pi * [dict get $spec frequency]}]
     set l1    [dict get $spec l1]
     set l2    [dict get $spec l2]
-    set k_nom [dict get $spec k_nom]
     set ratio [dict get $spec ca_ratio]
 
     if {$x_d < 0 || $x_d >= $omega * $l1} {
         error "primary reactance $x_d ohm outside 0..omega l1 ([expr {$omega * $l1}] ohm)"
     }
-    set tank [dict create \
+    if {$rrect_nom <= 0} {
+        error "R_RECT,nom $rrect_nom ohm is not positive"
+    }
+    dict create \
         omega      $omega \
         l1         $l1 \
         l2         $l2 \
@@ -60,50 +60,53 @@ proc swadt::link::tank {spec x_d} {
         r2         [expr {$omega * $l2 / [dict get $spec q2]}] \
         c1         [expr {1.0 / ($omega * ($omega * $l1 - $x_d))}] \
         c2         [expr {1.0 / ($omega * $omega * $l2)}] \
-        k_nom      $k_nom \
-        rrect_nom  0.0 \
-        zca        0.0]
+        k_nom      [dict get $spec k_nom] \
+        x_d        $x_d \
+        rrect_nom  $rrect_nom \
+        zca        [expr {$ratio * $rrect_nom}] \
+        ca         [expr {1.0 / ($omega * $ratio * $rrect_nom)}]
+}
 
-    # target Re(Z_EQ) and its reachable range
-    set drive  [expr {4 * [dict get $spec vdd_max] / $pi}]
-    set target [expr {$drive * $drive / (2.0 * [dict get $spec power])}]
-    set low    [dict get $tank r1]
-    set high   [lindex [zeq $tank $k_nom] 0]
-    if {$target <= $low || $target >= $high} {
-        error "power [dict get $spec power] W at k_nom needs Re(Z_EQ) = [format %.4g $target] ohm,\
-            outside the reachable [format %.4g $low]..[format %.4g $high] ohm"
-    }
+# ----------------------------------------------------------------------------
+# R_RECT,nom for the target power
+# ----------------------------------------------------------------------------
+# The power into R_RECT at k_nom and vdd_max, with r_sw in series with the
+# primary, rises with R_RECT,nom from zero up to a peak, so a doubling
+# bracket from below and a bisection find the lower solution.
 
-    # bracket and bisect R_RECT,nom
+proc swadt::link::load_for_power {spec x_d r_sw} {
+    set k      [dict get $spec k_nom]
+    set vdd    [dict get $spec vdd_max]
+    set target [dict get $spec power]
+
     set lower 0.0
     set upper 1.0
     set steps 0
-    while {[real_part $tank $upper $ratio $k_nom] > $target} {
+    while {[load_power $spec $x_d $upper $k $vdd $r_sw] < $target} {
         set lower $upper
         set upper [expr {2 * $upper}]
-        if {[incr steps] > 100} {
-            error "no R_RECT,nom found for Re(Z_EQ) = $target ohm"
+        if {[incr steps] > 40 || [load_power $spec $x_d $upper $k $vdd $r_sw]
+                < [load_power $spec $x_d $lower $k $vdd $r_sw]} {
+            error "power [dict get $spec power] W into R_RECT at k_nom and [format %g $vdd] V\
+                is out of reach of these coils (power, l1, l2, q1, q2, k_nom)"
         }
     }
-    for {set step 0} {$step < 100} {incr step} {
+    for {set step 0} {$step < 60} {incr step} {
         set middle [expr {0.5 * ($lower + $upper)}]
-        if {[real_part $tank $middle $ratio $k_nom] > $target} {
+        if {$middle > 0 && [load_power $spec $x_d $middle $k $vdd $r_sw] < $target} {
             set lower $middle
         } else {
             set upper $middle
         }
     }
-    set rrect [expr {0.5 * ($lower + $upper)}]
-    dict set tank rrect_nom $rrect
-    dict set tank zca       [expr {$ratio * $rrect}]
-    dict set tank ca        [expr {1.0 / ($omega * $ratio * $rrect)}]
-    return $tank
+    expr {0.5 * ($lower + $upper)}
 }
 
-proc swadt::link::real_part {tank rrect ratio k} {
-    dict set tank rrect_nom $rrect
-    dict set tank zca       [expr {$ratio * $rrect}]
-    lindex [zeq $tank $k] 0
+proc swadt::link::load_power {spec x_d rrect_nom k vdd r_sw} {
+    if {$rrect_nom <= 0} {
+        return 0.0
+    }
+    dict get [point [tank $spec $x_d $rrect_nom] $k $vdd $r_sw] p_out
 }
 
 # ----------------------------------------------------------------------------
@@ -150,15 +153,18 @@ proc swadt::link::qmax {omega zeq vdd} {
 # ----------------------------------------------------------------------------
 # Bridge operating point at one coupling and supply
 # ----------------------------------------------------------------------------
-# The bridge is the fundamental 4 VDD / pi across the primary. The secondary
-# current follows from its loop, Z2 I2 = -j omega M I1, and the output power
-# is the power of the load voltage into R_RECT.
+# The bridge is the fundamental 4 VDD / pi behind r_sw, one PMOS and one NMOS
+# on-resistance, in series with the primary. The current and its phase, and
+# so Q_max, are those of Z_EQ + r_sw. The secondary current follows from its
+# loop, Z2 I2 = -j omega M I1, and the output power is the power of the load
+# voltage into R_RECT. p_bridge leaves the switches, p_supply enters them.
 
-proc swadt::link::point {tank k vdd} {
+proc swadt::link::point {tank k vdd {r_sw 0.0}} {
     set parts   [impedances $tank $k]
     set zeq     [dict get $parts zeq]
+    set total   [cadd $zeq [list $r_sw 0.0]]
     set drive   [expr {4 * $vdd / acos(-1)}]
-    set primary [cdiv [list $drive 0.0] $zeq]
+    set primary [cdiv [list $drive 0.0] $total]
     set coupled [list 0.0 [expr {-[dict get $parts mutual]}]]
     set second  [cdiv [cmul $coupled $primary] [dict get $parts z2]]
     set voltage [cabs [cmul $second [dict get $parts load]]]
@@ -167,13 +173,15 @@ proc swadt::link::point {tank k vdd} {
     set current [cabs $primary]
     dict create \
         rrect    [dict get $parts rrect] \
+        r_sw     $r_sw \
         zeq_re   $re \
         zeq_im   $im \
-        phi_deg  [expr {atan2($im, $re) * 180 / acos(-1)}] \
+        phi_deg  [expr {atan2($im, $re + $r_sw) * 180 / acos(-1)}] \
         i_pk     $current \
         i_rms    [expr {$current / sqrt(2)}] \
         i2_pk    [cabs $second] \
-        p_in     [expr {0.5 * $drive * [lindex $primary 0]}] \
+        p_supply [expr {0.5 * $drive * [lindex $primary 0]}] \
+        p_bridge [expr {0.5 * $current * $current * $re}] \
         p_out    [expr {$voltage * $voltage / (2 * [dict get $parts rrect])}] \
-        q_max    [qmax [dict get $tank omega] $zeq $vdd]
+        q_max    [qmax [dict get $tank omega] $total $vdd]
 }

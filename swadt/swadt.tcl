@@ -7,7 +7,7 @@ namespace eval swadt {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec link chartable leaves sizing} {
+foreach part {spec link chartable leaves preset sizing} {
     source [file join $swadt::root swadt $part.tcl]
 }
 
@@ -22,8 +22,8 @@ proc swadt::write_sizing {path sizing spec_file} {
     puts $channel ""
     puts $channel "set sizing {"
     dict for {key value} $sizing {
-        if {$key eq "points"} {
-            puts $channel "    points {"
+        if {$key in {points presets ratio_curve}} {
+            puts $channel "    $key {"
             foreach point $value {
                 puts $channel "        [list $point]"
             }
@@ -65,6 +65,29 @@ proc swadt::write_params {path sizing spec_file} {
     foreach {name value} $values {
         puts $channel [format ".param %-10s = %.6g" $name $value]
     }
+
+    # presets, one a corner, supply and coupling
+    puts $channel ""
+    puts $channel "* Tank state at the clock edge and open-loop deadtime of each point."
+    puts $channel "* The bench sets ptemp to the corner's temperature before it runs."
+    puts $channel "* A point without a preset selects preset_ok = 0."
+    puts $channel [format "* %-8s %5s %5s %10s %10s %10s %10s %10s %10s" \
+        corner vdd k tdead il1 il2 vc1 vc2 vca]
+    foreach preset [dict get $sizing presets] {
+        dict with preset {}
+        puts $channel [format "* %-8s %5s %5s %10.4g %10.4g %10.4g %10.4g %10.4g %10.4g" \
+            $corner $vdd $k $tdead $il1 $il2 $vc1 $vc2 $vca]
+    }
+    set presets [dict get $sizing presets]
+    foreach preset $presets {
+        dict set preset one 1
+        lappend marked $preset
+    }
+    puts $channel ".param ptemp      = 27"
+    puts $channel ".param preset_ok  = [swadt::preset::select $marked one 0]"
+    foreach {name field} {tdead_pt tdead il1_0 il1 il2_0 il2 vc1_0 vc1 vc2_0 vc2 vca_0 vca} {
+        puts $channel [format ".param %-10s = %s" $name [swadt::preset::select $presets $field 0]]
+    }
     close $channel
 }
 
@@ -82,8 +105,11 @@ proc swadt::summary {sizing} {
             [dict get $sizing ${device}_l_um] [dict get $spec vdd_max] \
             [dict get $sizing ${device}_ron_ohm]]
     }
-    lappend lines [format "X_D   %8.3f ohm   bound by %s %s V" [dict get $sizing x_d] \
-        [dict get $sizing x_d_corner] [dict get $sizing x_d_vdd]]
+    lappend lines [format "X_D   %8.3f ohm   bound at k = %s, %s, %s V" [dict get $sizing x_d] \
+        [dict get $sizing x_d_k] [dict get $sizing x_d_corner] [dict get $sizing x_d_vdd]]
+    lappend lines [format "Q_max / Q_need least %.3f at k = %s, %s, %s V" \
+        [dict get $sizing least_ratio] [dict get $sizing least_k] \
+        [dict get $sizing least_corner] [dict get $sizing least_vdd]]
     lassign [dict get $sizing tdead_window] early late
     lappend lines [format "tdead %8.2f ns    window %.2f to %.2f ns at k_nom, bench deadtime" \
         [expr {[dict get $sizing tdead] * 1e9}] [expr {$early * 1e9}] [expr {$late * 1e9}]]
@@ -97,23 +123,25 @@ proc swadt::summary {sizing} {
     foreach point [dict get $sizing points] {
         dict with point {}
         if {$k == [dict get $spec k_nom] && $vdd == [dict get $spec vdd_max] && $corner eq "tt"} {
-            lappend lines [format "P_out %.1f mW at k_nom, %s V   Z_EQ %.1f + j%.1f ohm" \
-                [expr {$p_out * 1e3}] $vdd $zeq_re $zeq_im]
+            lappend lines [format "P_load %.1f mW, P_bridge %.1f mW at k_nom, %s V, tt   Z_EQ %.1f + j%.1f ohm" \
+                [expr {$p_out * 1e3}] [expr {$p_bridge * 1e3}] $vdd $zeq_re $zeq_im]
         }
     }
-    lappend lines "Q_max / Q_need at k_min:"
-    lappend lines [format "  %-8s %8s %8s" corner "[dict get $spec vdd_min] V" "[dict get $spec vdd_max] V"]
-    foreach name $::swadt::chartable::corners {
-        set row [format "  %-8s" $name]
-        foreach supply [list [dict get $spec vdd_min] [dict get $spec vdd_max]] {
-            foreach point [dict get $sizing points] {
-                if {[dict get $point k] == [dict get $spec k_min] && [dict get $point vdd] == $supply
-                        && [dict get $point corner] eq $name} {
-                    append row [format " %8.2f" [dict get $point ratio]]
+    foreach k [list [dict get $spec k_min] [dict get $sizing least_k]] {
+        lappend lines "Q_max / Q_need at k = $k:"
+        lappend lines [format "  %-8s %8s %8s" corner "[dict get $spec vdd_min] V" "[dict get $spec vdd_max] V"]
+        foreach name $::swadt::chartable::corners {
+            set row [format "  %-8s" $name]
+            foreach supply [list [dict get $spec vdd_min] [dict get $spec vdd_max]] {
+                foreach point [dict get $sizing points] {
+                    if {[dict get $point k] == $k && [dict get $point vdd] == $supply
+                            && [dict get $point corner] eq $name} {
+                        append row [format " %8.2f" [dict get $point ratio]]
+                    }
                 }
             }
+            lappend lines $row
         }
-        lappend lines $row
     }
     join $lines \n
 }
@@ -124,10 +152,11 @@ proc swadt::summary {sizing} {
 # Everything is computed before the first file is opened, so a refused spec
 # or table leaves no output behind.
 
-proc swadt::size {spec_file table_file leaves out_root} {
+proc swadt::size {spec_file table_file charge_file leaves out_root} {
     set spec   [swadt::spec::read $spec_file]
     set table  [swadt::chartable::read $table_file]
-    set sizing [swadt::sizing::run $spec $table $leaves]
+    set charge [swadt::chartable::read_charge $charge_file]
+    set sizing [swadt::sizing::run $spec $table $charge $leaves]
 
     set name    [file rootname [file tail $spec_file]]
     set dict_to [file join $out_root build sizing $name.tcl]
@@ -155,7 +184,8 @@ proc swadt::main {arguments} {
                 set leaves [dict create \
                     pmos [swadt::leaves::read [file join $root cells pfinger.spice]] \
                     nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
-                set sizing [size $path [file join $root char mos_hv.tab] $leaves $root]
+                set sizing [size $path [file join $root char mos_hv.tab] \
+                    [file join $root char qtrans.tab] $leaves $root]
                 puts [summary $sizing]
                 puts "wrote build/sizing/[file rootname [file tail $path]].tcl and build/bench/params.sp"
             }

@@ -3,8 +3,9 @@
 # ============================================================================
 # The hand figures come from "swadt TX stage: architecture" (sections 3.2 and
 # 4.4) and "Design review of the TX stage plan" (finding 1). They were made
-# with R_RECT,nom = 65 ohm and rounded, so the tolerances cover that rounding
-# and no more than a few percent beyond it.
+# with R_RECT,nom = 65 ohm and rounded, so the impedance tests build the tank
+# at the 65.78 ohm of the old planning rule, and the tolerances cover that
+# rounding and no more than a few percent beyond it.
 
 package require tcltest 2.5
 namespace import -force tcltest::*
@@ -13,8 +14,9 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root swadt swadt.tcl]
 
 set spec  [swadt::spec::read [file join $root tests cases spec_ref.spec]]
-set plain [swadt::link::tank $spec 0.0]
-set tuned [swadt::link::tank $spec 5.0]
+set plain [swadt::link::tank $spec 0.0 65.78]
+set tuned [swadt::link::tank $spec 5.0 65.78]
+set pi    [expr {acos(-1)}]
 
 proc near {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance * abs($expected)} {
@@ -30,15 +32,32 @@ proc figure {tank k vdd name} {
 # ----------------------------------------------------------------------------
 # Nominal point
 # ----------------------------------------------------------------------------
-# Re(Z_EQ) = (4 3.3 / pi)^2 / (2 0.1) = 88.27 ohm by hand.
+# Re(Z_EQ) = (4 3.3 / pi)^2 / (2 0.1) = 88.27 ohm is the old planning rule,
+# which the tank at 65.78 ohm meets. It puts only 79.4 mW into R_RECT.
 
-test link-1.1 {Re(Z_EQ) at k_nom, 3.3 V is 88 ohm} -body {
-    near [figure $plain 0.12 3.3 zeq_re] 88.27 0.001
-} -result ok
+test link-1.1 {the old planning rule gives 88.27 ohm and 79.4 mW} -body {
+    list [near [figure $plain 0.12 3.3 zeq_re] 88.27 0.001] [near [figure $plain 0.12 3.3 p_out] 0.0794 0.02]
+} -result {ok ok}
 
-test link-1.2 {R_RECT,nom is about 65 ohm} -body {
-    near [dict get $plain rrect_nom] 65 0.02
-} -result ok
+test link-1.2 {R_RECT,nom puts the target power into R_RECT with the switches in series} -body {
+    set result {}
+    foreach {x_d r_sw} {0.0 0.0  5.0 1.8  2.5 3.6} {
+        set rrect [swadt::link::load_for_power $spec $x_d $r_sw]
+        set tank  [swadt::link::tank $spec $x_d $rrect]
+        lappend result [near [dict get [swadt::link::point $tank 0.12 3.3 $r_sw] p_out] 0.1 0.01]
+    }
+    set result
+} -result {ok ok ok}
+
+test link-1.2.1 {the switches lower the power at a fixed load} -body {
+    set tank [swadt::link::tank $spec 5.0 [swadt::link::load_for_power $spec 5.0 1.8]]
+    list [near [dict get [swadt::link::point $tank 0.12 3.3 1.8] p_out] 0.1 0.01] \
+         [expr {[dict get [swadt::link::point $tank 0.12 3.3 0.0] p_out] > 0.1}]
+} -result {ok 1}
+
+test link-1.2.2 {a target beyond the coils' reach is refused with the keys} -body {
+    swadt::link::load_for_power [dict merge $spec {power 1.0}] 5.0 1.8
+} -returnCodes error -match glob -result {power 1.0 W into R_RECT at k_nom and 3.3 V is out of reach of these coils (power, l1, l2, q1, q2, k_nom)}
 
 test link-1.3 {R_RECT follows k} -body {
     list [near [figure $plain 0.3 3.3 rrect] [expr {[dict get $plain rrect_nom] * 2.5}] 1e-12] \
@@ -105,7 +124,7 @@ test link-3.1 {Im(Z_EQ) at k_nom against eq. (2)} -body {
 } -result ok
 
 test link-3.2 {eq. (2) holds for lossless coils} -body {
-    near [eq2_ratio [swadt::link::tank [dict merge $spec {q1 1e6 q2 1e6}] 0.0]] 1.0 0.001
+    near [eq2_ratio [swadt::link::tank [dict merge $spec {q1 1e6 q2 1e6}] 0.0 65.78]] 1.0 0.001
 } -result ok
 
 test link-3.3 {Z_EQ is inductive over the coupling range} -body {
@@ -121,40 +140,77 @@ test link-3.3 {Z_EQ is inductive over the coupling range} -body {
 # ----------------------------------------------------------------------------
 # Power balance
 # ----------------------------------------------------------------------------
-# The bridge power must equal the output power plus the losses in r1 and r2,
-# which checks the secondary current by a second route.
+# The supply power must equal the output power plus the losses in the
+# switches, r1 and r2, which checks the secondary current by a second route.
 
-test link-4.1 {bridge power = output power + coil losses} -body {
+test link-4.1 {supply power = output power + switch and coil losses} -body {
     set result {}
     foreach tank [list $plain $tuned] {
         foreach k {0.05 0.12 0.3} {
-            set point [swadt::link::point $tank $k 3.3]
-            dict with point {}
-            set losses [expr {0.5 * $i_pk * $i_pk * [dict get $tank r1]
-                              + 0.5 * $i2_pk * $i2_pk * [dict get $tank r2]}]
-            lappend result [near [expr {$p_out + $losses}] $p_in 1e-9]
+            foreach r_sw {0.0 1.8} {
+                set point [swadt::link::point $tank $k 3.3 $r_sw]
+                dict with point {}
+                set coils [expr {0.5 * $i_pk * $i_pk * [dict get $tank r1]
+                                 + 0.5 * $i2_pk * $i2_pk * [dict get $tank r2]}]
+                lappend result [near [expr {$p_out + $coils}] $p_bridge 1e-9] \
+                    [near [expr {$p_bridge + 0.5 * $i_pk * $i_pk * $r_sw}] $p_supply 1e-9]
+            }
         }
     }
     lsort -unique $result
 } -result ok
 
-test link-4.2 {bridge power at k_nom from Z_EQ by hand} -body {
-    set point [swadt::link::point $tuned 0.12 3.3]
+test link-4.2 {supply power at k_nom from Z_EQ and the switches by hand} -body {
+    set point [swadt::link::point $tuned 0.12 3.3 1.8]
     dict with point {}
     set drive [expr {4 * 3.3 / acos(-1)}]
-    near $p_in [expr {0.5 * $drive * $drive * $zeq_re / ($zeq_re * $zeq_re + $zeq_im * $zeq_im)}] 1e-9
+    set re    [expr {$zeq_re + 1.8}]
+    list [near $p_supply [expr {0.5 * $drive * $drive * $re / ($re * $re + $zeq_im * $zeq_im)}] 1e-9] \
+         [near $phi_deg [expr {atan2($zeq_im, $re) * 180 / $pi}] 1e-9]
+} -result {ok ok}
+
+# The second computation of the load power is an ngspice .ac of the bench
+# tank (benches/tank.inc) driven by the fundamental 4 VDD / pi through the
+# switch resistance, at the solution for X_D = 5 ohm and 1.8 ohm of switches.
+
+test link-4.3 {load power at the solution against ngspice .ac} -body {
+    set scratch [makeDirectory link_ac]
+    set rrect [swadt::link::load_for_power $spec 5.0 1.8]
+    set tank  [swadt::link::tank $spec 5.0 $rrect]
+    file copy -force [file join $root tests cases power_ac.sp] [file join $root benches tank.inc] $scratch
+    set channel [open [file join $scratch point.sp] w]
+    puts $channel ".param freq = 6.78e6"
+    foreach name {l1 l2 r1 r2 c1 c2 ca rrect_nom k_nom} {
+        puts $channel [format ".param %s = %.12g" [string map {k_nom knom} $name] [dict get $tank $name]]
+    }
+    puts $channel ".param vdd = 3.3\n.param k = 0.12\n.param rsw = 1.8"
+    puts $channel ".param il1_0 = 0\n.param il2_0 = 0\n.param vc1_0 = 0\n.param vc2_0 = 0\n.param vca_0 = 0"
+    close $channel
+    set here [pwd]
+    cd $scratch
+    set status [catch {exec ngspice -b power_ac.sp 2>@1} log]
+    cd $here
+    removeDirectory link_ac
+    if {$status || ![regexp -line {^p_load = (\S+)} $log -> power]} {
+        error "ngspice .ac did not print p_load:\n$log"
+    }
+    near $power 0.1 0.02
 } -result ok
 
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
 
-test link-5.1 {power out of reach of the coils} -body {
-    swadt::link::tank [dict merge $spec {q1 5}] 0.0
-} -returnCodes error -match glob -result {power 0.1 W at k_nom needs Re(Z_EQ) = 88.27 ohm, outside the reachable *}
+test link-5.1 {power out of reach of lossy coils} -body {
+    swadt::link::load_for_power [dict merge $spec {q1 5}] 0.0 0.0
+} -returnCodes error -match glob -result {power 0.1 W into R_RECT at k_nom and 3.3 V is out of reach *}
 
 test link-5.2 {primary reactance above omega l1} -body {
-    swadt::link::tank $spec 700.0
+    swadt::link::tank $spec 700.0 65.78
 } -returnCodes error -match glob -result {primary reactance 700.0 ohm outside 0..omega l1 *}
+
+test link-5.3 {a load that is not positive} -body {
+    swadt::link::tank $spec 5.0 0.0
+} -returnCodes error -result {R_RECT,nom 0.0 ohm is not positive}
 
 cleanupTests

@@ -36,22 +36,26 @@ set spec   [swadt::spec::read [case spec_ref.spec]]
 set leaves [dict create \
     pmos [swadt::leaves::read [file join $root cells pfinger.spice]] \
     nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
-set hand   [swadt::size [case spec_ref.spec] [case tab_hand.tab] $leaves [file join $scratch hand]]
+set charge [swadt::chartable::read_charge [case qtrans_hand.tab]]
+set hand   [swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_hand.tab] $leaves \
+    [file join $scratch hand]]
 set pi     [expr {acos(-1)}]
 set omega  [expr {2 * $pi * 6.78e6}]
 
 # ----------------------------------------------------------------------------
 # NMOS width
 # ----------------------------------------------------------------------------
-# Hand estimate of "swadt TX stage: architecture" (section 4.1): I_rms = (4 3.3 / pi) / 88.27 / sqrt(2) =
-# 33.7 mA, W = sqrt(1400 I_rms^2 / (2 2.2e-15 3.3^2 6.78e6)) = 2219 um and
-# 0.63 ohm. The tool also counts Im(Z_EQ) in the current, about 3% less.
+# Hand estimate after "swadt TX stage: architecture" (sections 3.2 and 4.1),
+# with Re(Z_EQ) of about 70 ohm once the power is solved with the switches in
+# series: I_rms = (4 3.3 / pi) / 70 / sqrt(2) = 42.4 mA, W = sqrt(1400 I_rms^2
+# / (2 2.2e-15 3.3^2 6.78e6)) = 2780 um and 0.50 ohm. The tool also counts
+# Im(Z_EQ) and the switch resistance in the current.
 
 test sizing-1.1 {NMOS width against the hand estimate} -body {
-    set current [expr {4 * 3.3 / $pi / 88.27 / sqrt(2)}]
+    set current [expr {4 * 3.3 / $pi / 70 / sqrt(2)}]
     set width   [expr {sqrt(1400 * $current * $current / (2 * 2.2e-15 * 3.3 * 3.3 * 6.78e6))}]
     set optimum [dict get $hand nmos_optimum_um]
-    list [near $width 2200 0.02] [near $optimum $width 0.05] [near [expr {1400 / $optimum}] 0.65 0.05]
+    list [near $width 2780 0.01] [near $optimum $width 0.05] [near [expr {1400 / $optimum}] 0.50 0.05]
 } -result {ok ok ok}
 
 test sizing-1.2 {NMOS width from the nominal current, rounded up to whole leaves} -body {
@@ -73,88 +77,139 @@ test sizing-1.3 {finger split: whole two-stripe leaves of the leaf width} -body 
 test sizing-1.4 {a design past the finger budget is refused} -body {
     set narrow [dict create pmos [swadt::leaves::read [case leaf_p100.spice]] \
                             nmos [swadt::leaves::read [case leaf_n100.spice]]]
-    swadt::size [case spec_budget.spec] [case tab_hand.tab] $narrow [file join $scratch budget]
-} -returnCodes error -match glob -result {NMOS: * um needs 22 fingers of 100 um, more than fingers_max = 10}
+    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $narrow \
+        [file join $scratch budget]
+} -returnCodes error -match glob -result {NMOS: * um needs 28 fingers of 100 um, more than fingers_max = 10}
 
 test sizing-1.5 {a leaf wider than finger_width_max is refused} -body {
-    swadt::size [case spec_budget.spec] [case tab_hand.tab] $leaves [file join $scratch wide]
+    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $leaves \
+        [file join $scratch wide]
 } -returnCodes error -result {NMOS: the leaf's 400 um stripes are wider than finger_width_max (100.0 um)}
 
 test sizing-1.6 {a leaf drawn at another length than characterised is refused} -body {
     set long $leaves
     dict set long nmos length_um 0.5
-    swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] $long
+    swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] $charge $long
 } -returnCodes error -result {NMOS: the leaf is drawn at L = 0.5 um but characterised at 0.45 um}
 
 # ----------------------------------------------------------------------------
 # X_D and the transition charge
 # ----------------------------------------------------------------------------
-# In the hand table ff_cold at 3.3 V needs the most charge (lowest |Vtp|,
-# largest capacitance): Q_need = (2 3.3 - 0.55) ((1.0 + 2.2) fF W_p +
-# 0.9 fF W_n), which X_D must meet twice over with
-# Q_max = 2 (4 VDD / pi) sin^2(phi) / (omega |Z_EQ|).
+# The hand charge table gives q = 8 fC/um + 3.5 ns x (I_tr / W) at every
+# point, so Q_need = 8 fC/um W + 3.5 ns I_tr with W = W_p + W_n. At the
+# point that binds X_D the ratio to Q_max = 2 I_pk sin^2(phi) / omega must be
+# exactly 2, with I_tr = I_pk sin^2(phi) / phi, I_pk and phi those of
+# Z = Z_EQ + R_p + R_n + j X_D, R_p = ron_p / W_p, R_n = ron_n / W_n from the
+# hand table.
 
-test sizing-2.1 {X_D meets twice the hand Q_need at its bounding point} -body {
-    set need  [expr {(6.6 - 0.55) * ((1.0e-15 + 2.2e-15) * [dict get $hand pmos_um]
-                                     + 0.9e-15 * [dict get $hand nmos_um])}]
-    set point [point $hand 0.05 3.3 ff_cold]
-    dict with point {}
-    set magnitude [expr {hypot($zeq_re, $zeq_im)}]
-    set charge [expr {2 * (4 * 3.3 / $pi) * pow($zeq_im / $magnitude, 2) / ($omega * $magnitude)}]
-    list [dict get $hand x_d_corner] [dict get $hand x_d_vdd] [near $q_need $need 1e-9] \
-         [near $charge [expr {2 * $need}] 1e-6]
-} -result {ff_cold 3.3 ok ok}
+set ron {
+    tt      {2.5 {4.8e3 2.0e3} 3.3 {3.4e3 1.4e3}}
+    ss_hot  {2.5 {7.6e3 3.2e3} 3.3 {5.2e3 2.2e3}}
+    ff_cold {2.5 {3.4e3 1.4e3} 3.3 {2.5e3 1.0e3}}
+}
+
+proc hand_ratio {sizing k corner vdd {scale 1.0}} {
+    set tank [swadt::link::tank $::spec [dict get $sizing x_d] [dict get $sizing rrect_nom]]
+    lassign [dict get $::ron $corner $vdd] ron_p ron_n
+    set wp   [dict get $sizing pmos_um]
+    set wn   [dict get $sizing nmos_um]
+    lassign [swadt::link::zeq $tank $k] re im
+    set re   [expr {$re + $ron_p / $wp + $ron_n / $wn}]
+    set phi  [expr {atan2($im, $re)}]
+    set ipk  [expr {4 * $vdd / $::pi / hypot($re, $im)}]
+    set itr  [expr {$ipk * sin($phi) ** 2 / $phi}]
+    set need [expr {$scale * (8e-15 * ($wp + $wn) + 3.5e-9 * $itr)}]
+    expr {2 * $ipk * sin($phi) ** 2 / $::omega / $need}
+}
+
+test sizing-2.1 {X_D meets twice the hand Q_need where it binds} -body {
+    set k      [dict get $hand x_d_k]
+    set corner [dict get $hand x_d_corner]
+    set vdd    [dict get $hand x_d_vdd]
+    list [near [hand_ratio $hand $k $corner $vdd] 2 1e-6] \
+        [expr {$k == [dict get $hand least_k] && $corner eq [dict get $hand least_corner]
+               && $vdd == [dict get $hand least_vdd]}]
+} -result {ok 1}
 
 test sizing-2.2 {X_D is the least that meets the charge} -body {
-    set point [point $hand 0.05 3.3 ff_cold]
-    set less  [expr {[dict get $point zeq_im] - 1e-3 * [dict get $hand x_d]}]
-    expr {[swadt::link::qmax $omega [list [dict get $point zeq_re] $less] 3.3] < 2 * [dict get $point q_need]}
+    set less $hand
+    dict set less x_d [expr {0.999 * [dict get $hand x_d]}]
+    expr {[hand_ratio $less [dict get $hand x_d_k] [dict get $hand x_d_corner] [dict get $hand x_d_vdd]] < 2}
 } -result 1
 
 test sizing-2.3 {Im(Z_EQ) at k_min grows by exactly X_D} -body {
-    set base [swadt::link::tank $spec 0.0]
+    set base [swadt::link::tank $spec 0.0 [dict get $hand rrect_nom]]
     near [dict get [point $hand 0.05 2.5 tt] zeq_im] \
         [expr {[lindex [swadt::link::zeq $base 0.05] 1] + [dict get $hand x_d]}] 1e-6
 } -result ok
 
-test sizing-2.4 {every corner and supply meets the margin at k_min} -body {
+test sizing-2.4 {every coupling meets the margin and the least is the curve's least} -body {
     set short {}
-    foreach point [dict get $hand points] {
-        if {[dict get $point k] == 0.05 && [dict get $point ratio] < 2 * (1 - 1e-9)} {
-            lappend short $point
+    set lowest {}
+    foreach entry [dict get $hand ratio_curve] {
+        if {[lindex $entry 1] < 2 * (1 - 1e-6)} {
+            lappend short $entry
+        }
+        if {$lowest eq "" || [lindex $entry 1] < [lindex $lowest 1]} {
+            set lowest $entry
         }
     }
-    set short
-} -result {}
+    list [llength [dict get $hand ratio_curve]] $short [expr {[lindex $lowest 0] == [dict get $hand least_k]}]
+} -result {26 {} 1}
 
-# The bounding corner and supply are taken from two tables with unequal
-# needs in opposite orders: ss_hot above ff_cold at 3.3 V in one, ff_cold
-# above ss_hot at 2.5 V in the other.
+test sizing-2.5 {the 26 couplings run from k_min to k_max} -body {
+    set values [swadt::sizing::couplings $spec]
+    list [lindex $values 0] [lindex $values 1] [lindex $values end] [llength $values]
+} -result {0.05 0.06 0.3 26}
 
-test sizing-3.1 {ss_hot at 3.3 V bounds X_D} -body {
-    set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_ss_worst.tab]] $leaves]
+test sizing-2.6 {the least of the curve is not at k_min} -body {
+    expr {[dict get $hand least_k] > 0.05 && [dict get $hand least_k] < 0.3}
+} -result 1
+
+# The least entry is picked from unequal ratios given in both orders.
+
+test sizing-3.1 {least entry, falling then rising} -body {
+    swadt::sizing::least {{0.05 2.4 tt 3.3} {0.08 2.1 ss_hot 2.5} {0.11 2.2 ff_cold 3.3}}
+} -result {0.08 2.1 ss_hot 2.5}
+
+test sizing-3.2 {least entry, the same in the other order} -body {
+    swadt::sizing::least {{0.11 2.2 ff_cold 3.3} {0.08 2.1 ss_hot 2.5} {0.05 2.4 tt 3.3}}
+} -result {0.08 2.1 ss_hot 2.5}
+
+# The binding corner and supply are taken from two charge tables with
+# unequal needs in opposite orders: ss_hot 2.5 V 1.3 times and ff_cold 3.3 V
+# 1.1 times the rest in one, ff_cold 3.3 V 1.6 times and ss_hot 2.5 V 1.1
+# times in the other. The weaker ss_hot switches already favour ss_hot, so
+# ff_cold needs the larger factor to bind.
+
+test sizing-3.3 {ss_hot at 2.5 V binds X_D} -body {
+    set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] \
+        [swadt::chartable::read_charge [case qtrans_ss_worst.tab]] $leaves]
     list [dict get $sizing x_d_corner] [dict get $sizing x_d_vdd] \
-        [near [dict get [point $sizing 0.05 3.3 ss_hot] ratio] 2 1e-6]
-} -result {ss_hot 3.3 ok}
+        [near [hand_ratio $sizing [dict get $sizing x_d_k] ss_hot 2.5 1.3] 2 1e-6]
+} -result {ss_hot 2.5 ok}
 
-test sizing-3.2 {ff_cold at 2.5 V bounds X_D} -body {
-    set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_ff_worst.tab]] $leaves]
+test sizing-3.4 {ff_cold at 3.3 V binds X_D} -body {
+    set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] \
+        [swadt::chartable::read_charge [case qtrans_ff_worst.tab]] $leaves]
     list [dict get $sizing x_d_corner] [dict get $sizing x_d_vdd] \
-        [near [dict get [point $sizing 0.05 2.5 ff_cold] ratio] 2 1e-6]
-} -result {ff_cold 2.5 ok}
+        [near [hand_ratio $sizing [dict get $sizing x_d_k] ff_cold 3.3 1.6] 2 1e-6]
+} -result {ff_cold 3.3 ok}
 
 # ----------------------------------------------------------------------------
 # PMOS width by least loss
 # ----------------------------------------------------------------------------
 # Hand loss at k = 0.05, 2.5 V, ss_hot: 1/2 I_pk^2 (R_p + sin^2(phi)
-# (r1 + R_p + R_n)) with R_p = 7.6 kohm um / W_p, R_n = 3.2 kohm um / W_n.
+# (r1 + R_p + R_n)) with R_p = 7.6 kohm um / W_p, R_n = 3.2 kohm um / W_n,
+# and I_pk and phi those of Z_EQ + R_p + R_n.
 
 test sizing-4.1 {loss figure against the hand formula} -body {
     set point [point $hand 0.05 2.5 ss_hot]
     dict with point {}
     set pmos   [expr {7.6e3 / [dict get $hand pmos_um]}]
     set nmos   [expr {3.2e3 / [dict get $hand nmos_um]}]
-    set square [expr {$zeq_im * $zeq_im / ($zeq_re * $zeq_re + $zeq_im * $zeq_im)}]
+    set re     [expr {$zeq_re + $pmos + $nmos}]
+    set square [expr {$zeq_im * $zeq_im / ($re * $re + $zeq_im * $zeq_im)}]
     near [dict get $hand loss_w] \
         [expr {0.5 * $i_pk * $i_pk * ($pmos + $square * ($omega * 15e-6 / 100 + $pmos + $nmos))}] 1e-6
 } -result ok
@@ -163,14 +218,14 @@ test sizing-4.1 {loss figure against the hand formula} -body {
 # budget, so the pick must beat candidates on both sides of it.
 
 test sizing-4.2 {picked PMOS width beats its neighbours on both sides} -body {
-    set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_interior.tab]] $leaves]
+    set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_interior.tab]] $charge $leaves]
     set table  [swadt::chartable::read [case tab_interior.tab]]
-    set base   [swadt::link::tank $spec 0.0]
+    set base   [swadt::link::tank $spec 0.0 [dict get $sizing rrect_nom]]
     set count  [dict get $sizing pmos_fingers]
     set finger [dict get $sizing pmos_finger_um]
     set result {}
     foreach {trial_count trial_finger} [list [expr {$count - 2}] 400 [expr {$count + 2}] 400] {
-        set trial [swadt::sizing::candidate $spec $table $base [dict get $sizing nmos_um] \
+        set trial [swadt::sizing::candidate $spec $table $charge $base [dict get $sizing nmos_um] \
             $trial_count $trial_finger]
         lappend result [expr {[dict get $trial loss_w] > [dict get $sizing loss_w]}]
     }
@@ -178,13 +233,17 @@ test sizing-4.2 {picked PMOS width beats its neighbours on both sides} -body {
 } -result {1 1 1}
 
 test sizing-4.3 {no PMOS width meets the charge} -body {
-    set table [swadt::chartable::read [case tab_hand.tab]]
-    dict for {key row} $table {
-        if {[lindex $key 2] eq "nmos"} {
-            dict set table $key cd_f_um 1e-12
+    set heavy $charge
+    dict for {corner rows} [dict get $charge rows] {
+        dict for {vdd shares} $rows {
+            dict for {share densities} $shares {
+                dict for {density q} $densities {
+                    dict set heavy rows $corner $vdd $share $density [expr {100 * $q}]
+                }
+            }
         }
     }
-    swadt::sizing::run $spec $table $leaves
+    swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] $heavy $leaves
 } -returnCodes error -match glob -result {PMOS: no width up to 10 fingers of 400 um reaches Q_max >= 2 Q_need *}
 
 # ----------------------------------------------------------------------------
@@ -195,7 +254,7 @@ test sizing-4.3 {no PMOS width meets the charge} -body {
 proc refused {table} {
     set out [file join $::scratch refused]
     file delete -force $out
-    set code [catch {swadt::size [case spec_ref.spec] $table $::leaves $out} message]
+    set code [catch {swadt::size [case spec_ref.spec] $table [case qtrans_hand.tab] $::leaves $out} message]
     list $code $message [glob -nocomplain -directory $out -type f */*/*]
 }
 
@@ -228,7 +287,7 @@ test sizing-5.7 {negative value} -body {
 } -result [list 1 "[case tab_negative.tab]:11: ron_ohm_um: not a positive number (-2.2e3)" {}]
 
 test sizing-5.8 {spec supply without a table row} -body {
-    swadt::sizing::run [dict merge $spec {vdd_min 2.7}] [swadt::chartable::read [case tab_hand.tab]] $leaves
+    swadt::sizing::run [dict merge $spec {vdd_min 2.7}] [swadt::chartable::read [case tab_hand.tab]] $charge $leaves
 } -returnCodes error -result {no characterisation at 2.7 V (the table holds 2.5 and 3.3 V)}
 
 # ----------------------------------------------------------------------------
@@ -269,29 +328,37 @@ test sizing-6.2 {bench parameters} -body {
     }
     list $names [near [dict get $values rrect_nom] [dict get $hand rrect_nom] 1e-5] \
         [near [dict get $values n_width] [expr {[dict get $hand nmos_um] * 1e-6}] 1e-9]
-} -result {{freq l1 l2 r1 r2 c1 c2 ca rrect_nom knom tdead n_fingers n_finger_w n_width n_length p_fingers p_finger_w p_width p_length} ok ok}
+} -result {{freq l1 l2 r1 r2 c1 c2 ca rrect_nom knom tdead n_fingers n_finger_w n_width n_length p_fingers p_finger_w p_width p_length ptemp} ok ok}
 
 # ----------------------------------------------------------------------------
 # Bench deadtime
 # ----------------------------------------------------------------------------
-# Hand check at k_nom, 3.3 V, tt: the drain swing takes Q_need / (I_pk
-# sin(phi)), the current reverses phi / omega after the transition centre.
+# Hand check at k_nom, 3.3 V, tt: the drain swing takes Q_need / I_tr, the
+# current reverses phi / omega after the transition centre, phi is the phase
+# of Z_EQ with the switches in series, and the bench takes the middle.
 
 test sizing-7.1 {bench deadtime against the hand window} -body {
     set point [point $hand 0.12 3.3 tt]
-    set phi   [expr {atan2([dict get $point zeq_im], [dict get $point zeq_re])}]
-    set swing [expr {[dict get $point q_need] / ([dict get $point i_pk] * sin($phi))}]
+    set phi   [expr {atan2([dict get $point zeq_im], [dict get $point zeq_re] + [dict get $point r_sw])}]
+    set swing [expr {[dict get $point q_need] / [dict get $point i_tr]}]
     set late  [expr {$swing / 2 + $phi / $omega}]
     lassign [dict get $hand tdead_window] early latest
     list [near $early $swing 1e-6] [near $latest $late 1e-6] \
-        [near [dict get $hand tdead] $late 1e-6] \
+        [near [dict get $hand tdead] [expr {($swing + $late) / 2}] 1e-6] \
         [expr {[dict get $hand tdead] > 3e-9 && [dict get $hand tdead] < 15e-9}]
 } -result {ok ok ok 1}
 
 test sizing-7.2 {no deadtime window when the drain swings too slowly} -body {
-    set tank [swadt::link::tank $spec 0.0]
+    set tank  [swadt::link::tank $spec 0.0 65.78]
     set table [swadt::chartable::read [case tab_hand.tab]]
-    swadt::sizing::deadtime $spec $table $tank 40000 2400
+    set slow  $charge
+    foreach share [dict get $charge shares] {
+        foreach density [dict get $charge densities] {
+            dict set slow rows tt 3.3 $share $density \
+                [expr {20 * [dict get $charge rows tt 3.3 $share $density]}]
+        }
+    }
+    swadt::sizing::deadtime $spec $table $slow $tank 4000 2400
 } -returnCodes error -match glob -result {no deadtime window at k_nom: *}
 
 test sizing-6.3 {size command refuses a bad spec with a non-zero exit} -body {

@@ -11,7 +11,7 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
     make          # sizes the spec, draws the leaves, tiles the bridge, writes its netlist
     make test     # tests, then signoff run signoff/txstage.toml
 
-`make SPEC=specs/other.spec` sizes another spec. `make char` reruns the characterisation of the sg13_hv switches, whose tables are committed in `char/`.
+`make SPEC=specs/other.spec` sizes another spec. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`) and of the bridge's large-signal transition charge (`char/qtrans.tab`), whose tables are committed in `char/`.
 
 ## Tools
 
@@ -37,7 +37,7 @@ The files are arranged as follows.
 | `specs/` | spec files, one `key value` a line in SI units |
 | `cells/` | leaf schematics and the Magic Tcl that draws the leaves (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
-| `benches/` | ngspice decks run by `signoff`; `benches/study/` holds decks run once by `benches/study/run.sh DECK CORNER VDD` for the design review |
+| `benches/` | ngspice decks run by `signoff`; `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` (deadtime scan, print step, preset check) with their tables |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
 | `tests/` | tcltest suites, `tests/cases/` for own inputs |
 | `doc/` | design review table and simulation budget |

@@ -2,20 +2,22 @@
 
 ## 1 Extracted bridge
 
-The bridge of the reference spec has two PMOS switches of 10 stripes and two NMOS switches of 6 stripes, each stripe 400 um wide. Its extracted netlist, as `signoff` writes it with parasitics "rc", holds the following.
+The bridge of the reference spec has two PMOS switches of 10 stripes and two NMOS switches of 8 stripes, each stripe 400 um wide. Its extracted netlist, as `signoff` writes it with parasitics "rc", holds the following.
 
 | Item | Count |
 |---|---|
-| MOS devices | 32, one a gate stripe (20 PMOS, 12 NMOS) |
-| wiring resistors | 999 |
+| MOS devices | 36, one a gate stripe (20 PMOS, 16 NMOS) |
+| wiring resistors | 5272 |
 | wiring capacitors | 64 |
-| wiring capacitance | 3.07 pF |
+| wiring capacitance | 3.37 pF |
 
-The cost per simulated cycle was measured on the `bridge_open` deck that `signoff sim signoff/txstage.toml bridge_open --corner tt --at vdd=3.3 --at k=0.12` wrote, rerun alone with ngspice on one thread: 40 cycles took 112 s of wall time, which is 2.8 s per 6.78 MHz cycle. Four schematic studies ran on other cores at the same time. The run uses KLU (`[spice] options` in `signoff/txstage.toml`). Three cycles of the same deck took 11.6 s with ngspice's default solver and 6.3 s with KLU, with efficiency equal to four digits.
+With 6 NMOS stripes the first landing had 999 wiring resistors. The two more stripes of each NMOS switch took Magic's resistance extraction past its threshold on the drain and ground nets, which now carry about 1000 to 2200 resistors each, most of them the diffusion between the contacts. The cost per cycle stayed within the plan.
+
+The cost per simulated cycle was measured on the `bridge_open` deck that `signoff sim signoff/txstage.toml bridge_open --corner tt --at vdd=3.3 --at k=0.12` wrote, rerun alone with ngspice on one thread with KLU (`[spice] options` in `signoff/txstage.toml`): 12 cycles took 15.0 s at the bench's print step of T/1000, which is 1.25 s per 6.78 MHz cycle, and 29.3 s at T/2000, 2.44 s per cycle.
 
 ## 2 What set the cost
 
-Three choices of the layout brought the cost under the 4 s per cycle of the plan. They were each measured on the full bridge.
+Three choices of the layout brought the cost under the 4 s per cycle of the plan. They were each measured on the full bridge of the first landing.
 
 | Layout | Extraction | Wiring resistors | Wiring capacitance |
 |---|---|---|---|
@@ -26,6 +28,34 @@ Three choices of the layout brought the cost under the 4 s per cycle of the plan
 
 The stacked straps coupled each drain to its neighbouring sources in five metals, which added about 5.8 pF to each drain node against about 9.7 pF of device capacitance. With contacts every 1 um, Magic's resistance extraction built a mesh of 5905 resistors in the substrate of the NMOS arrays. Three cycles on that netlist took 44 s, against 12.5 s with the substrate mesh removed by hand, so the mesh alone tripled the cost. One contact every 4 um adds well under 0.1 ohm to a switch of about 1 ohm.
 
-## 3 Whole sign-off run
+## 3 Print step
 
-A whole `signoff run signoff/txstage.toml` on this machine (8 cores) took about 4 minutes: DRC 22 s, LVS 9 s, extraction 30 s, and 138 s for the three `bridge_open` runs at tt, ss_hot and ff_cold in parallel. On 2 cores the bench runs would take about twice as long.
+In ngspice the print step of `.tran` also caps the internal step. `benches/study/step_check.sh` reruns the `bridge_open` decks of `signoff sim` at several print steps, on 8 cores at once, and compares them with T/2000. It was run twice, on the sizing before and after the transition-charge repair. The table gives the largest difference from T/2000 over the twelve points (tt, ss_hot, ff_cold; 2.5 V and 3.3 V; k 0.05 and 0.12) and the mean time of a 12-cycle run with 8 runs sharing the cores.
+
+| Print step | Sizing | Efficiency | Shoot-through | vds_on_pct | Run time |
+|---|---|---|---|---|---|
+| T/2000 | X_D 2.45 ohm | | | | 51 s |
+| T/1000 | X_D 2.45 ohm | 0.003 point | 0.001 point | 0.17 point | 29 s |
+| T/500 | X_D 2.45 ohm | 0.007 point | 0.001 point | 1.05 point | 17 s |
+| T/400 | X_D 2.45 ohm | 0.013 point | 0.001 point | 1.28 point | 15 s |
+| T/250 | X_D 2.45 ohm | 0.009 point | 0.001 point | 1.69 point | 12 s |
+| T/2000 | X_D 7.02 ohm | | | | 40 s |
+| T/1000 | X_D 7.02 ohm | 0.004 point | 0.001 point | 0.02 point | 24 s |
+| T/500 | X_D 7.02 ohm | 0.007 point | 0.001 point | 0.03 point | 14 s |
+| T/400 | X_D 7.02 ohm | 0.008 point | 0.001 point | 0.04 point | 12 s |
+| T/250 | X_D 7.02 ohm | 0.019 point | 0.001 point | 0.06 point | 10 s |
+| T/200 | X_D 7.02 ohm | 0.032 point | 0.001 point | 0.07 point | 9 s |
+
+The runs behind the table are in `benches/study/step_check.tab`. On the sizing before the repair, whose drains were not at ground at k 0.05, vds_on_pct moved by more than 1 point at T/500 and coarser. On the repaired sizing every step down to T/200 stays within the bounds. The bench uses T/1000, the coarsest step that stays within 0.1 point of efficiency and shoot-through and 1 point of vds_on_pct on both, because a faulted or mistuned bridge that switches hard must still be read right.
+
+## 4 Runs in CI
+
+`bridge_open` runs at 18 points: tt, ss_hot and ff_cold, 2.5 V and 3.3 V, and k 0.05, 0.09 (the least Q_max / Q_need) and 0.12, each 12 cycles from the tank preset. At 1.25 s per cycle alone that is 4.5 core-minutes.
+
+## 5 Studies outside CI
+
+| Study | Runs | Cycles a run | Wall time on 8 cores |
+|---|---|---|---|
+| deadtime scan (`benches/study/dead_scan.tcl`), 12 points | 348 | 12 | 28 minutes, 6 of them for three `signoff sim` extractions |
+| preset against runs from rest (`benches/study/preset_check.sh`), 6 points | 6 | 100 | about 8 minutes |
+| print step check, one pass of 5 steps | 60 | 12 | about 15 minutes |
