@@ -3,15 +3,31 @@
 # ============================================================================
 
 SPEC    ?= specs/tx100mw.spec
+JOBS    ?=
 NAME    := $(basename $(notdir $(SPEC)))
 SWADT   := tclsh swadt/swadt.tcl
+STAMP   := build/spec.stamp
 SIZING  := build/sizing/$(NAME).tcl
+PARAMS  := build/bench/params.sp
 GDS     := build/gds/bridge.gds
 NETLIST := build/netlist/bridge.spice
 
-.PHONY: all size layout char test tests signoff clean
+.PHONY: all size layout char test tests signoff clean FORCE
 
 all: size layout
+
+# ----------------------------------------------------------------------------
+# Spec of the build
+# ----------------------------------------------------------------------------
+# The stamp holds the spec's path and a hash of its text, and is rewritten
+# only when either changes. Everything built depends on it, so switching
+# SPEC, or coming back to one, rebuilds what the other spec made.
+
+$(STAMP): FORCE
+	@mkdir -p build
+	@test -r $(SPEC) || { echo "spec $(SPEC) not found" >&2; exit 1; }
+	@echo "$(SPEC) $$(sha1sum < $(SPEC) | cut -d' ' -f1)" > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 # ----------------------------------------------------------------------------
 # Sizing and layout
@@ -19,12 +35,12 @@ all: size layout
 
 size: $(SIZING)
 
-$(SIZING) build/bench/params.sp: $(SPEC) char/mos_hv.tab char/qtrans.tab cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
+$(SIZING) $(PARAMS) &: $(STAMP) $(SPEC) char/mos_hv.tab char/qtrans.tab cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
 	$(SWADT) size $(SPEC)
 
 layout: $(GDS) $(NETLIST)
 
-$(GDS) $(NETLIST): $(SIZING) cells/draw/*.tcl cells/*.spice swadt/*.tcl
+$(GDS) $(NETLIST) &: $(STAMP) $(SIZING) cells/draw/*.tcl cells/*.spice swadt/*.tcl
 	$(SWADT) layout $(SIZING)
 
 # Characterisation is slow and its tables are committed, so it runs only on demand.
@@ -39,7 +55,7 @@ tests:
 	tclsh tests/all.tcl
 
 signoff: all
-	signoff run signoff/txstage.toml
+	signoff run $(if $(JOBS),-j $(JOBS)) signoff/txstage.toml
 
 test: all tests signoff
 

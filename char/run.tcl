@@ -137,10 +137,9 @@ proc char::prepare {folder deck name vdd {params {}}} {
 # -----------------------------------------------------------------------------
 
 proc char::launch {folder deck} {
-    set ::env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder
-    set status [catch {open |[list ngspice -b $deck 2>@1] r} channel]
+    set status [catch {open |[list env PDK=ihp-sg13g2 ngspice -b $deck 2>@1] r} channel]
     cd $here
     if {$status} {
         error "cannot start ngspice in $folder: $channel"

@@ -393,6 +393,18 @@ the plan review. Each row names the test or run that now covers it.
        on it (section 3).
      - The deadtime scan of section 3: at most 5 % at all twelve points;
        ``bridge_open`` stretch rows at k 0.05, 0.09 and 0.12.
+   * - 13
+     - A second spec was judged with the first spec's design: after
+       ``make SPEC=A``, ``make SPEC=B`` reported nothing to do.
+     - A stamp of the spec's path and text hash, rewritten only when either
+       changes, is a prerequisite of everything built, so switching SPEC or
+       coming back to one rebuilds the sizing, the bench parameters, the
+       netlists and the layout.
+     - ``tests/build.test`` (the reference spec, a 50 mW spec and the
+       reference spec again, built in turn in a copy of the project, with
+       the NMOS count read back from the netlist and the bench parameters
+       and the spec name from the parameters; an unchanged spec rebuilds
+       nothing; a missing spec fails).
    * - 14
      - X_D was sized at k_min, which is not the coupling of the least
        ratio.

@@ -12,12 +12,13 @@ proc swadt::sizing::fingers {width_um leaf fingers_max finger_max_um name} {
     set finger [dict get $leaf width_um]
     set stripes [dict get $leaf stripes]
     if {$finger > $finger_max_um + 1e-6} {
-        error "$name: the leaf's $finger um stripes are wider than finger_width_max ($finger_max_um um)"
+        error "$name: the leaf's $finger um stripes are wider than finger_width_max ($finger_max_um um)\
+            (key that changes this: finger_width_max)"
     }
     set count [expr {$stripes * int(ceil($width_um / $finger / $stripes - 1e-9))}]
     if {$count > $fingers_max} {
         error "$name: [format %.0f $width_um] um needs $count fingers of $finger um,\
-            more than fingers_max = $fingers_max"
+            more than fingers_max = $fingers_max (keys that change this: fingers_max, power, vdd_max)"
     }
     list $count $finger
 }
@@ -225,7 +226,8 @@ proc swadt::sizing::pmos_search {spec table charge base nmos_um leaf} {
     set stripes [dict get $leaf stripes]
     set best    {}
     if {$finger > [finger_limit $spec] + 1e-6} {
-        error "PMOS: the leaf's $finger um stripes are wider than finger_width_max ([finger_limit $spec] um)"
+        error "PMOS: the leaf's $finger um stripes are wider than finger_width_max ([finger_limit $spec] um)\
+            (key that changes this: finger_width_max)"
     }
     for {set count $stripes} {$count <= $most} {incr count $stripes} {
         set trial [candidate $spec $table $charge $base $nmos_um $count $finger]

@@ -99,12 +99,18 @@ proc swadt::spec::read {path} {
         }
     }
 
-    # order of the supply and coupling keys
-    foreach {low high} {vdd_min vdd_max  k_min k_nom  k_nom k_max} {
+    # order of the supply and coupling keys, each fault naming both keys;
+    # k_nom is judged only against a k_min and k_max in order
+    set pairs {vdd_min vdd_max  k_min k_max}
+    if {![dict exists $spec k_min] || ![dict exists $spec k_max]
+            || [dict get $spec k_min] <= [dict get $spec k_max]} {
+        lappend pairs k_min k_nom  k_nom k_max
+    }
+    foreach {low high} $pairs {
         if {[dict exists $spec $low] && [dict exists $spec $high]
                 && [dict get $spec $low] > [dict get $spec $high]} {
-            lappend faults "$path:[dict get $lines $high]: $high:\
-                below $low ([dict get $spec $low])"
+            lappend faults "$path:[dict get $lines $low],[dict get $lines $high]: $low\
+                ([dict get $spec $low]) above $high ([dict get $spec $high])"
         }
     }
 

@@ -7,7 +7,7 @@ namespace eval swadt {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {spec link chartable leaves preset sizing} {
+foreach part {spec link chartable leaves preset sizing report} {
     source [file join $swadt::root swadt $part.tcl]
 }
 
@@ -157,6 +157,7 @@ proc swadt::size {spec_file table_file charge_file leaves out_root} {
     set table  [swadt::chartable::read $table_file]
     set charge [swadt::chartable::read_charge $charge_file]
     set sizing [swadt::sizing::run $spec $table $charge $leaves]
+    set report [swadt::report::text $sizing $spec_file $table]
 
     set name    [file rootname [file tail $spec_file]]
     set dict_to [file join $out_root build sizing $name.tcl]
@@ -164,6 +165,9 @@ proc swadt::size {spec_file table_file charge_file leaves out_root} {
     file mkdir [file dirname $dict_to] [file dirname $bench]
     write_sizing $dict_to $sizing $spec_file
     write_params $bench $sizing $spec_file
+    set channel [open [file join $out_root build sizing $name.md] w]
+    puts $channel $report
+    close $channel
     return $sizing
 }
 
@@ -187,7 +191,11 @@ proc swadt::main {arguments} {
                 set sizing [size $path [file join $root char mos_hv.tab] \
                     [file join $root char qtrans.tab] $leaves $root]
                 puts [summary $sizing]
-                puts "wrote build/sizing/[file rootname [file tail $path]].tcl and build/bench/params.sp"
+                foreach flag [swadt::report::budget_flags $sizing] {
+                    puts "flag: $flag"
+                }
+                set name [file rootname [file tail $path]]
+                puts "wrote build/sizing/$name.tcl, build/sizing/$name.md and build/bench/params.sp"
             }
             layout {
                 # The tiling lives in its own file, which is sourced only here.

@@ -87,41 +87,49 @@ proc swadt::tile::place_row {name geometry count x y} {
 }
 
 # ----------------------------------------------------------------------------
-# Bridge
+# Leaf arrays
 # ----------------------------------------------------------------------------
+# The four switches in a row, MP1 MN1 MN2 MP2, centred on one horizontal
+# axis. Returns a dict of each switch's span, leaf geometry, vertical offset
+# and the side of its gate column, with the lowest and highest gate rows.
 
-proc swadt::tile::bridge {} {
+proc swadt::tile::arrays {pleaf nleaf pcount ncount} {
     variable plan
-    dict with plan {}
-    set folder [dict get $::tile out]
-    file mkdir $folder
-    foreach name {pfinger nfinger bridge} {
-        file delete -force [file join $folder $name.mag]
-    }
-    addpath $folder
-
-    set pleaf [leaf pfinger p [dict get $::tile pmos_length] [dict get $::tile pmos_width] $folder]
-    set nleaf [leaf nfinger n [dict get $::tile nmos_length] [dict get $::tile nmos_width] $folder]
-    set pcount [dict get $::tile pmos_leaves]
-    set ncount [dict get $::tile nmos_leaves]
-
-    load bridge -silent
-
-    # arrays, centred on one horizontal axis
+    set gap [dict get $plan array_gap]
     set height [expr {max([dict get $pleaf width], [dict get $nleaf width])}]
     set py [expr {($height - [dict get $pleaf width]) / 2.0}]
     set ny [expr {($height - [dict get $nleaf width]) / 2.0}]
-    set x 0.0
-    set mp1 [place_row pfinger $pleaf $pcount $x $py]
-    set x [expr {[lindex $mp1 1] + $array_gap}]
-    set mn1 [place_row nfinger $nleaf $ncount $x $ny]
-    set x [expr {[lindex $mn1 1] + $array_gap}]
-    set mn2 [place_row nfinger $nleaf $ncount $x $ny]
-    set x [expr {[lindex $mn2 1] + $array_gap}]
-    set mp2 [place_row pfinger $pleaf $pcount $x $py]
 
-    # gate rows in metal2 over the leaves' metal1 rows
-    foreach {span leaf y} [list $mp1 $pleaf $py $mn1 $nleaf $ny $mn2 $nleaf $ny $mp2 $pleaf $py] {
+    set arrays [dict create]
+    set x 0.0
+    foreach {switch name leaf count y side} [list \
+            MP1 pfinger $pleaf $pcount $py left  MN1 nfinger $nleaf $ncount $ny left \
+            MN2 nfinger $nleaf $ncount $ny right MP2 pfinger $pleaf $pcount $py right] {
+        set span [place_row $name $leaf $count $x $y]
+        dict set arrays $switch [dict create span $span leaf $leaf y $y side $side]
+        set x [expr {[lindex $span 1] + $gap}]
+    }
+    dict set arrays bottom [expr {min($py, $ny)}]
+    dict set arrays top [expr {max($py + [dict get $pleaf width], $ny + [dict get $nleaf width])}]
+    dict set arrays lowest [expr {min($py + [dict get $pleaf row_low], $ny + [dict get $nleaf row_low])}]
+    dict set arrays highest [expr {max($py + [dict get $pleaf row_high], $ny + [dict get $nleaf row_high])}]
+    return $arrays
+}
+
+proc swadt::tile::switches {} {
+    list MP1 MN1 MN2 MP2
+}
+
+# ----------------------------------------------------------------------------
+# Gate rows and side columns
+# ----------------------------------------------------------------------------
+# Metal2 rows over the leaves' metal1 gate rows, and a column at the outer
+# side of each switch that joins its top and bottom rows. Returns each
+# column as {x1 x2 low high}.
+
+proc swadt::tile::gate_rows {arrays} {
+    foreach switch [switches] {
+        dict with arrays $switch {}
         lassign $span left right
         set low [expr {$y + [dict get $leaf row_low]}]
         set high [expr {$y + [dict get $leaf row_high]}]
@@ -132,11 +140,14 @@ proc swadt::tile::bridge {} {
                 [expr {$right - 0.1}] [expr {$bottom + $row - 0.1}]
         }
     }
+}
 
-    # side columns join each switch's top and bottom gate rows
+proc swadt::tile::gate_columns {arrays} {
+    variable plan
+    dict with plan {}
     set columns [dict create]
-    foreach {switch span leaf y side} [list MP1 $mp1 $pleaf $py left MN1 $mn1 $nleaf $ny left \
-                                          MN2 $mn2 $nleaf $ny right MP2 $mp2 $pleaf $py right] {
+    foreach switch [switches] {
+        dict with arrays $switch {}
         lassign $span left right
         if {$side eq "left"} {
             set x2 [expr {$left - $column_gap}]
@@ -160,61 +171,95 @@ proc swadt::tile::bridge {} {
         }
         dict set columns $switch [list $x1 $x2 $low $high]
     }
+    return $columns
+}
 
-    # top metal rows across the switches, sources and drains in turn
-    set bottom [expr {min($py, $ny)}]
-    set top [expr {max($py + [dict get $pleaf width], $ny + [dict get $nleaf width])}]
+# ----------------------------------------------------------------------------
+# Straps of one switch
+# ----------------------------------------------------------------------------
+# The metal1 straps of a switch's source stripes (the half stripes at both
+# ends included) and of its drain stripes, each as {x1 x2}.
+
+proc swadt::tile::straps {span leaf} {
+    lassign $span left right
+    set pitch [dict get $leaf pitch]
+    set edge [dict get $leaf source_end]
+    set sources [list [list $left [expr {$left + $edge}]]]
+    set drains [list]
+    for {set x $left} {$x < $right - 0.01} {set x [expr {$x + $pitch}]} {
+        lappend drains [list [expr {$x + [dict get $leaf drain_left]}] [expr {$x + [dict get $leaf drain_right]}]]
+        set next [expr {$x + $pitch}]
+        if {$next < $right - 0.01} {
+            lappend sources [list [expr {$next - $edge}] [expr {$next + $edge}]]
+        }
+    }
+    lappend sources [list [expr {$right - $edge}] $right]
+    list $sources $drains
+}
+
+# ----------------------------------------------------------------------------
+# Top metal rows and columns
+# ----------------------------------------------------------------------------
+# Metal6 rows cross the switches, source rows and drain rows in turn, each
+# with via stacks onto its own straps. Metal7 columns, one a net, take the
+# rows to the ports. Returns the row set {start period rows} and the columns.
+
+proc swadt::tile::metal_rows {arrays} {
+    variable plan
+    dict with plan {}
+    set bottom [dict get $arrays bottom]
+    set top [dict get $arrays top]
     set period [expr {2 * ($row_width + $row_gap)}]
     set rows [expr {int(($top - $bottom) / $period)}]
     set start [expr {$bottom + ($top - $bottom - $rows * $period + $row_gap) / 2.0}]
-    set source_nets [list VDDP1 $mp1 VSS [list [lindex $mn1 0] [lindex $mn2 1]] VDDP2 $mp2]
-    set drain_nets [list TX1 [list [lindex $mp1 0] [lindex $mn1 1]] TX2 [list [lindex $mn2 0] [lindex $mp2 1]]]
-    set straps [list]
-    foreach {span leaf} [list $mp1 $pleaf $mn1 $nleaf $mn2 $nleaf $mp2 $pleaf] {
-        lassign $span left right
-        set pitch [dict get $leaf pitch]
-        set edge [dict get $leaf source_end]
-        set sources [list [list $left [expr {$left + $edge}]]]
-        set drains [list]
-        for {set x $left} {$x < $right - 0.01} {set x [expr {$x + $pitch}]} {
-            lappend drains [list [expr {$x + [dict get $leaf drain_left]}] [expr {$x + [dict get $leaf drain_right]}]]
-            set next [expr {$x + $pitch}]
-            if {$next < $right - 0.01} {
-                lappend sources [list [expr {$next - $edge}] [expr {$next + $edge}]]
-            }
-        }
-        lappend sources [list [expr {$right - $edge}] $right]
-        lappend straps $sources $drains
+
+    foreach switch [switches] {
+        dict with arrays $switch {}
+        lassign [straps $span $leaf] sources($switch) drains($switch)
     }
-    lassign $straps mp1_s mp1_d mn1_s mn1_d mn2_s mn2_d mp2_s mp2_d
-    set source_straps [list [concat $mp1_s] [concat $mn1_s $mn2_s] [concat $mp2_s]]
-    set drain_straps [list [concat $mp1_d $mn1_d] [concat $mn2_d $mp2_d]]
+    set mp1 [dict get $arrays MP1 span]
+    set mn1 [dict get $arrays MN1 span]
+    set mn2 [dict get $arrays MN2 span]
+    set mp2 [dict get $arrays MP2 span]
+    set source_rows [list \
+        $mp1 $sources(MP1) \
+        [list [lindex $mn1 0] [lindex $mn2 1]] [concat $sources(MN1) $sources(MN2)] \
+        $mp2 $sources(MP2)]
+    set drain_rows [list \
+        [list [lindex $mp1 0] [lindex $mn1 1]] [concat $drains(MP1) $drains(MN1)] \
+        [list [lindex $mn2 0] [lindex $mp2 1]] [concat $drains(MN2) $drains(MP2)]]
 
     for {set index 0} {$index < $rows} {incr index} {
         set s1 [expr {$start + $index * $period}]
         set d1 [expr {$s1 + $row_width + $row_gap}]
-        foreach {net span} $source_nets strap_set $source_straps {
+        foreach {span strap_set} $source_rows {
             row $s1 $span $strap_set
         }
-        foreach {net span} $drain_nets strap_set $drain_straps {
+        foreach {span strap_set} $drain_rows {
             row $d1 $span $strap_set
         }
     }
+    list $start $period $rows
+}
 
-    # top metal columns, one a net, with vias onto their own rows
+proc swadt::tile::metal_columns {arrays rowset} {
+    variable plan
+    dict with plan {}
+    lassign $rowset start period rows
     set centre [dict create]
-    foreach {name span} [list mp1 $mp1 mn1 $mn1 mn2 $mn2 mp2 $mp2] {
-        dict set centre $name [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+    foreach switch [switches] {
+        set span [dict get $arrays $switch span]
+        dict set centre $switch [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
     }
     set half [expr {$top_column_gap / 2.0}]
     set column_x [dict create \
-        VDDP1 [list [lindex $mp1 0] [expr {[dict get $centre mp1] - $half}]] \
-        TX1   [list [expr {[dict get $centre mp1] + $half}] [expr {[dict get $centre mn1] - $half}]] \
-        VSS   [list [expr {[dict get $centre mn1] + $half}] [expr {[dict get $centre mn2] - $half}]] \
-        TX2   [list [expr {[dict get $centre mn2] + $half}] [expr {[dict get $centre mp2] - $half}]] \
-        VDDP2 [list [expr {[dict get $centre mp2] + $half}] [lindex $mp2 1]]]
-    set low [expr {min($py + [dict get $pleaf row_low], $ny + [dict get $nleaf row_low]) - $band - $pad}]
-    set high [expr {max($py + [dict get $pleaf row_high], $ny + [dict get $nleaf row_high]) + $band + $pad}]
+        VDDP1 [list [lindex [dict get $arrays MP1 span] 0] [expr {[dict get $centre MP1] - $half}]] \
+        TX1   [list [expr {[dict get $centre MP1] + $half}] [expr {[dict get $centre MN1] - $half}]] \
+        VSS   [list [expr {[dict get $centre MN1] + $half}] [expr {[dict get $centre MN2] - $half}]] \
+        TX2   [list [expr {[dict get $centre MN2] + $half}] [expr {[dict get $centre MP2] - $half}]] \
+        VDDP2 [list [expr {[dict get $centre MP2] + $half}] [lindex [dict get $arrays MP2 span] 1]]]
+    set low [expr {[dict get $arrays lowest] - $band - $pad}]
+    set high [expr {[dict get $arrays highest] + $band + $pad}]
     dict for {net span} $column_x {
         rect metal7 [lindex $span 0] $low [lindex $span 1] [expr {$high + $pad}]
     }
@@ -230,10 +275,20 @@ proc swadt::tile::bridge {} {
             rect via6 $x1 $d1 $x2 [expr {$d1 + $row_width}]
         }
     }
+    dict create x $column_x high $high
+}
 
-    # cross-connected pmos gates: MP1 to TX2 above, MP2 to TX1 below
-    set lowest [expr {min($py + [dict get $pleaf row_low], $ny + [dict get $nleaf row_low])}]
-    set highest [expr {max($py + [dict get $pleaf row_high], $ny + [dict get $nleaf row_high])}]
+# ----------------------------------------------------------------------------
+# Cross-connected PMOS gates
+# ----------------------------------------------------------------------------
+# MP1's gate column reaches TX2's top column above the arrays, MP2's reaches
+# TX1's below them, each through a pad stacked from metal3 to metal7.
+
+proc swadt::tile::cross_gates {arrays columns column_x} {
+    variable plan
+    dict with plan {}
+    set lowest [dict get $arrays lowest]
+    set highest [dict get $arrays highest]
     foreach {switch net side} {MP1 TX2 top MP2 TX1 bottom} {
         lassign [dict get $columns $switch] x1 x2 low_row high_row
         lassign [dict get $column_x $net] c1 c2
@@ -256,16 +311,53 @@ proc swadt::tile::bridge {} {
         rect via5 [expr {$pad_x + 0.5}] [expr {$y1 + 0.5}] [expr {$pad_x + $pad - 0.5}] [expr {$y2 - 0.5}]
         rect via6 $pad_x $y1 [expr {$pad_x + $pad}] $y2
     }
+}
 
-    # ports
-    dict for {net span} $column_x {
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# Supplies and drains on their metal7 columns, NMOS gates on the metal2 gate
+# rows between each NMOS array and its column.
+
+proc swadt::tile::bridge_ports {arrays columns top_columns} {
+    variable plan
+    set pad [dict get $plan pad]
+    set high [dict get $top_columns high]
+    dict for {net span} [dict get $top_columns x] {
         port_label $net metal7 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}] [expr {$high + $pad / 2.0}]
     }
-    foreach {net switch span leaf} [list NT1 MN1 $mn1 $nleaf NT2 MN2 $mn2 $nleaf] {
+    foreach {net switch} {NT1 MN1 NT2 MN2} {
         lassign [dict get $columns $switch] x1 x2 low_row
+        set span [dict get $arrays $switch span]
+        set leaf [dict get $arrays $switch leaf]
         set x [expr {$switch eq "MN1" ? ($x2 + [lindex $span 0]) / 2.0 : ($x1 + [lindex $span 1]) / 2.0}]
         port_label $net metal2 $x [expr {$low_row + [dict get $leaf gate_row] / 2.0}]
     }
+}
+
+# ----------------------------------------------------------------------------
+# Bridge
+# ----------------------------------------------------------------------------
+
+proc swadt::tile::bridge {} {
+    set folder [dict get $::tile out]
+    file mkdir $folder
+    foreach name {pfinger nfinger bridge} {
+        file delete -force [file join $folder $name.mag]
+    }
+    addpath $folder
+
+    set pleaf [leaf pfinger p [dict get $::tile pmos_length] [dict get $::tile pmos_width] $folder]
+    set nleaf [leaf nfinger n [dict get $::tile nmos_length] [dict get $::tile nmos_width] $folder]
+
+    load bridge -silent
+    set arrays  [arrays $pleaf $nleaf [dict get $::tile pmos_leaves] [dict get $::tile nmos_leaves]]
+    gate_rows $arrays
+    set columns [gate_columns $arrays]
+    set rowset  [metal_rows $arrays]
+    set top     [metal_columns $arrays $rowset]
+    cross_gates $arrays $columns [dict get $top x]
+    bridge_ports $arrays $columns $top
 
     select top cell
     save [file join $folder bridge]

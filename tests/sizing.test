@@ -79,12 +79,12 @@ test sizing-1.4 {a design past the finger budget is refused} -body {
                             nmos [swadt::leaves::read [case leaf_n100.spice]]]
     swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $narrow \
         [file join $scratch budget]
-} -returnCodes error -match glob -result {NMOS: * um needs 28 fingers of 100 um, more than fingers_max = 10}
+} -returnCodes error -match glob -result {NMOS: * um needs 28 fingers of 100 um, more than fingers_max = 10 (keys that change this: fingers_max, power, vdd_max)}
 
 test sizing-1.5 {a leaf wider than finger_width_max is refused} -body {
     swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $leaves \
         [file join $scratch wide]
-} -returnCodes error -result {NMOS: the leaf's 400 um stripes are wider than finger_width_max (100.0 um)}
+} -returnCodes error -result {NMOS: the leaf's 400 um stripes are wider than finger_width_max (100.0 um) (key that changes this: finger_width_max)}
 
 test sizing-1.6 {a leaf drawn at another length than characterised is refused} -body {
     set long $leaves
@@ -368,4 +368,30 @@ test sizing-6.3 {size command refuses a bad spec with a non-zero exit} -body {
     list $code [string match "*spec_range.spec:14: k_max: 0.95 outside 0.01..0.9*" $message] [file exists $name]
 } -result {1 1 0}
 
+# ----------------------------------------------------------------------------
+# Finger budget flag
+# ----------------------------------------------------------------------------
+
+test sizing-8.1 {a switch on its finger budget is flagged} -body {
+    swadt::report::budget_flags {spec {fingers_max 10} pmos_fingers 10 nmos_fingers 9}
+} -result {{PMOS sits on its finger budget: 10 fingers of fingers_max = 10}}
+
+test sizing-8.2 {one finger below the budget is not flagged} -body {
+    swadt::report::budget_flags {spec {fingers_max 10} pmos_fingers 9 nmos_fingers 8}
+} -result {}
+
+test sizing-8.3 {both switches on the budget, NMOS first in the dict} -body {
+    swadt::report::budget_flags {nmos_fingers 10 spec {fingers_max 10} pmos_fingers 10}
+} -result {{PMOS sits on its finger budget: 10 fingers of fingers_max = 10} {NMOS sits on its finger budget: 10 fingers of fingers_max = 10}}
+
+test sizing-8.4 {the report of the hand sizing carries the flag and its tables} -body {
+    set path [file join $scratch hand build sizing spec_ref.md]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [regexp {\*\*Flag:\*\* PMOS sits on its finger budget} $text] \
+        [regexp -all -line {^## } $text] [regexp {\| 0\.05 \| } $text]
+} -result {1 4 1}
+
+file delete -force $scratch
 cleanupTests

@@ -51,7 +51,15 @@ test spec-2.5 {value out of range} -body {
 
 test spec-2.6 {vdd_min above vdd_max} -body {
     swadt::spec::read [case spec_order.spec]
-} -returnCodes error -result "[case spec_order.spec]:8: vdd_max: below vdd_min (3.4)"
+} -returnCodes error -result "[case spec_order.spec]:7,8: vdd_min (3.4) above vdd_max (3.3)"
+
+test spec-2.6.1 {k_min above k_max names both, and k_nom is not blamed} -body {
+    swadt::spec::read [case spec_k_order.spec]
+} -returnCodes error -result "[case spec_k_order.spec]:12,14: k_min (0.3) above k_max (0.05)"
+
+test spec-2.6.2 {k_nom above k_max names both} -body {
+    swadt::spec::read [case spec_knom_order.spec]
+} -returnCodes error -result "[case spec_knom_order.spec]:13,14: k_nom (0.35) above k_max (0.3)"
 
 test spec-2.7 {fraction of a finger} -body {
     swadt::spec::read [case spec_fraction.spec]
@@ -125,4 +133,5 @@ foreach {key values partners} $limits {
     }
 }
 
+file delete -force $scratch
 cleanupTests

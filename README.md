@@ -11,7 +11,20 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
     make          # sizes the spec, draws the leaves, tiles the bridge, writes its netlist
     make test     # tests, then signoff run signoff/txstage.toml
 
-`make SPEC=specs/other.spec` sizes another spec. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`) and of the bridge's large-signal transition charge (`char/qtrans.tab`), whose tables are committed in `char/`.
+`make SPEC=specs/other.spec` sizes another spec. Every built file follows the spec of the last build, so switching SPEC, or coming back to one, rebuilds what depends on it. `make test JOBS=2` passes `-j 2` to `signoff run`, for a machine with fewer cores to share. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`) and of the bridge's large-signal transition charge (`char/qtrans.tab`), whose tables are committed in `char/`.
+
+`swadt size` prints a summary and writes a sizing report, `build/sizing/NAME.md`, with the finger counts and on-resistances, the tank and load, the predicted power at each coupling and supply, and Q_max / Q_need. The report flags a switch that sits on its finger budget.
+
+## Results to expect
+
+The last line of `make test` is the verdict of `signoff`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`.
+
+The layout is written to `build/gds/bridge.gds`. It opens in KLayout with the kit's technology and layer colours, read-only:
+
+    klayout -ne -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
+        -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/bridge.gds
+
+The Magic views of the leaves and the bridge are in `build/layout/mag/`.
 
 ## Tools
 
