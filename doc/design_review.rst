@@ -365,7 +365,13 @@ figure.
 ========================
 
 The findings below came from the first landed bridge and the studies after
-the plan review. Each row names the test or run that now covers it.
+the plan review. Each row names the test or run that now covers it. The
+note on ff_cold, where the trial controller found no starting point, is
+covered by the scheme sweep: every ff_cold point of
+``benches/study/ctrl/loop.tab`` starts and locks. Three operating points
+from rest and one run at ff_cold and 3.3 V failed until the decks gave
+every node 1 Tohm to ground (``.options rshunt=1e12``), which the
+closed-loop benches must keep.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +399,16 @@ the plan review. Each row names the test or run that now covers it.
        on it (section 3).
      - The deadtime scan of section 3: at most 5 % at all twelve points;
        ``bridge_open`` stretch rows at k 0.05, 0.09 and 0.12.
+   * - 12
+     - The trial detector had a dead zone: UP ended at the delayed clock
+       and DN began at the other gate's rise, 5 ns apart.
+     - UP is gated by a window latch that the other gate's rise resets,
+       and DN starts on that same rise through one inverter, so UP ends
+       exactly where DN begins, and UP stays blocked after that gate turns
+       off (``doc/controller.md`` section 1).
+     - The scheme sweep of ``doc/controller.md`` section 4: at ss_hot and
+       2.5 V every coupling turns on at -17.8 % to -19.7 %, where the
+       trial read 74 %. The closed-loop zvs rows, which follow.
    * - 13
      - A second spec was judged with the first spec's design: after
        ``make SPEC=A``, ``make SPEC=B`` reported nothing to do.
@@ -436,6 +452,30 @@ the plan review. Each row names the test or run that now covers it.
      - The scan is a study outside CI, started from the preset and searched
        by bisection. ``bridge_open`` in CI runs 18 points of 12 cycles.
      - ``doc/budget.md``.
+   * - 18
+     - Removing the lock flip-flop may no longer fail zvs_reset.
+     - Worked through on the scheme with the flip-flop removed from reset
+       (``benches/study/ctrl/nolock.sh``). By the timing model, the DN of
+       a missed edge lasts the compensation delay, 2.5 ns to 5.9 ns here,
+       longer than the 1 ns to 1.5 ns of the review's estimate, and it
+       offsets the UP of the first fall, so VCTRL creeps while the NMOS
+       switches hard.
+     - ``benches/study/ctrl/loop_nolock.tab``: no lock within 60 cycles
+       and turn-on at 101 % to 124 % at ss_hot (both supplies) and tt
+       2.5 V; at tt 3.3 V lock after 48 and 41 cycles at k 0.05 and 0.12
+       instead of 27 and 24. The fault entry is aimed at zvs_reset at ss_hot and 3.3 V when
+       the start bench exists.
+   * - 19
+     - The trial loop's lock voltage left the pump's range at 2.5 V.
+     - A VCDL whose starving current follows the supply through an rppd
+       bias, with a degenerated steal device, and a pump of a 1:4 mirror.
+       The lock voltage lies at 1.02 V to 1.72 V against a pump range that
+       starts at 0.31 V to 0.46 V and ends at 2.10 V to 2.88 V, at every
+       corner, supply and coupling, and a timing model predicts it within
+       51 mV (``doc/controller.md`` sections 3 and 5).
+     - ``benches/study/ctrl/loop.tab`` (24 points) and
+       ``benches/study/ctrl/predict.tab``; the start and settle rows at
+       ss_hot 2.5 V, which follow.
    * - 23
      - The benches' print step capped ngspice's internal step.
      - ``bridge_open`` uses T/1000, the coarsest step of the comparison in
