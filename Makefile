@@ -9,10 +9,10 @@ SWADT   := tclsh swadt/swadt.tcl
 STAMP   := build/spec.stamp
 SIZING  := build/sizing/$(NAME).tcl
 PARAMS  := build/bench/params.sp
-GDS     := build/gds/bridge.gds
-NETLIST := build/netlist/bridge.spice
+GDS     := build/gds/bridge.gds build/gds/ccbridge.gds
+NETLIST := build/netlist/bridge.spice build/netlist/ccbridge.spice
 
-.PHONY: all size layout char test tests signoff clean FORCE
+.PHONY: all size layout char test tests signoff prediction clean FORCE
 
 all: size layout
 
@@ -35,12 +35,13 @@ $(STAMP): FORCE
 
 size: $(SIZING)
 
-$(SIZING) $(PARAMS) &: $(STAMP) $(SPEC) char/mos_hv.tab char/qtrans.tab cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
+$(SIZING) $(PARAMS) &: $(STAMP) $(SPEC) char/mos_hv.tab char/qtrans.tab char/vcdl.tab char/logic.tab \
+                      cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
 	$(SWADT) size $(SPEC)
 
 layout: $(GDS) $(NETLIST)
 
-$(GDS) $(NETLIST) &: $(STAMP) $(SIZING) cells/draw/*.tcl cells/*.spice swadt/*.tcl
+$(GDS) $(NETLIST) &: $(STAMP) $(SIZING) cells/draw/*.tcl cells/draw/*.py cells/*.spice swadt/*.tcl
 	$(SWADT) layout $(SIZING)
 
 # Characterisation is slow and its tables are committed, so it runs only on demand.
@@ -57,7 +58,15 @@ tests:
 signoff: all
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/txstage.toml
 
-test: all tests signoff
+# The prediction check reads the sign-off run, so it comes after it. While
+# it fails, its row on the open list keeps the run open, as signoff does.
+prediction: signoff
+	@if tclsh checks/prediction.tcl $(SIZING) build/signoff/txstage/spec/values.csv; then :; \
+	elif grep -q '^swadt:check:prediction ' signoff/pending; then \
+	    echo "prediction: open, listed in signoff/pending"; \
+	else exit 1; fi
+
+test: all tests signoff prediction
 
 clean:
 	rm -rf build

@@ -1,20 +1,25 @@
 # -----------------------------------------------------------------------------
-# run.tcl   sg13_hv switch characterisation runner
+# run.tcl   switch and controller characterisation runner
 # -----------------------------------------------------------------------------
 
 namespace eval char {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
-    variable parallel 4
+    variable parallel 3
 
-    # characterisation sets: deck, its includes and its table
+    # characterisation sets: deck, its includes, kit libraries and table
     variable sets {
-        mos_hv {deck mos_hv.sp includes {mos_hv_switch.sp} table char/mos_hv.tab}
-        qtrans {deck qtrans.sp includes {qtrans_core.sp}   table char/qtrans.tab}
+        mos_hv {deck mos_hv.sp includes {mos_hv_switch.sp} libraries {mos} table char/mos_hv.tab}
+        qtrans {deck qtrans.sp includes {qtrans_core.sp}   libraries {mos} table char/qtrans.tab}
+        vcdl   {deck vcdl.sp   includes {benches/study/ctrl/ctrl_params.sp benches/study/ctrl/ctrl.spice}
+                libraries {mos res cap} table char/vcdl.tab}
+        logic  {deck logic.sp  includes {benches/study/ctrl/ctrl_params.sp benches/study/ctrl/ctrl.spice}
+                libraries {mos res cap} table char/logic.tab}
     }
-    variable set      mos_hv
-    variable deck     mos_hv.sp
-    variable includes {mos_hv_switch.sp}
-    variable table    char/mos_hv.tab
+    variable set       mos_hv
+    variable deck      mos_hv.sp
+    variable includes  {mos_hv_switch.sp}
+    variable libraries {mos}
+    variable table     char/mos_hv.tab
 
     # corner, MOS section, temperature
     variable corners {
@@ -22,6 +27,14 @@ namespace eval char {
         ss_hot  mos_ss  125
         ff_cold mos_ff  -40
     }
+
+    # resistor and MIM sections of each corner
+    variable passives {
+        tt      {res res_typ cap cap_typ}
+        ss_hot  {res res_wcs cap cap_wcs}
+        ff_cold {res res_bcs cap cap_bcs}
+    }
+
     variable supplies {2.5 3.3}
     variable devices  {nmos pmos}
     variable figures  {l_um ron_ohm_um cg_f_um cd_f_um vth_v}
@@ -29,6 +42,12 @@ namespace eval char {
     # grid of the transition charge deck
     variable shares    3
     variable densities 6
+
+    # figures of the controller's logic deck
+    variable logic {
+        pump_up_ua pump_dn_ua pump_bottom_v pump_top_v
+        nonoverlap1_ns nonoverlap2_ns ckb_ns sense_ns
+    }
 }
 
 # Selects the deck, includes and table of one set.
@@ -37,6 +56,7 @@ proc char::use {name} {
     variable set
     variable deck
     variable includes
+    variable libraries
     variable table
     if {![dict exists $sets $name]} {
         error "unknown characterisation set $name (sets: [join [dict keys $sets] {, }])"
@@ -49,13 +69,26 @@ proc char::use {name} {
 # Names and folders
 # -----------------------------------------------------------------------------
 
-proc char::names {} {
+# The VCDL set's names depend on where its curve ends, so they take the
+# number of points below vcdl_past_v.
+proc char::names {{points 0}} {
     variable set
     variable devices
     variable figures
     variable shares
     variable densities
+    variable logic
     set names {}
+    if {$set eq "logic"} {
+        return $logic
+    }
+    if {$set eq "vcdl"} {
+        set names {vcdl_step_v vcdl_past_v}
+        for {set point 0} {$point < $points} {incr point} {
+            lappend names vcdl_ns_$point
+        }
+        return $names
+    }
     if {$set eq "qtrans"} {
         for {set share 1} {$share <= $shares} {incr share} {
             lappend names share_$share
@@ -99,31 +132,46 @@ proc char::folder {name vdd} {
 # -----------------------------------------------------------------------------
 
 # Writes the corner file and copies the decks and the kit's .spiceinit.
+# An include named with a folder is taken from that path in the project,
+# any other from char/. Each is copied into the run folder under its own name.
 proc char::prepare {folder deck name vdd {params {}}} {
     variable root
     variable includes
+    variable libraries
+    variable passives
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
-    set ngspice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set ngspice   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set spiceinit [file join $ngspice .spiceinit]
-    set library   [file join $ngspice models cornerMOShv.lib]
-    foreach path [list $spiceinit $library] {
+    set files     {mos cornerMOShv.lib res cornerRES.lib cap cornerCAP.lib}
+    lassign [corner $name] section temperature
+    set sections  [dict merge [dict create mos $section] [dict get $passives $name]]
+    set paths     [list $spiceinit]
+    foreach kind $libraries {
+        lappend paths [file join $ngspice models [dict get $files $kind]]
+    }
+    foreach path $paths {
         if {![file readable $path]} {
             error "missing kit file $path"
         }
     }
-    lassign [corner $name] section temperature
 
     file mkdir $folder
     file copy -force $spiceinit [file join $folder .spiceinit]
-    foreach source [list $deck {*}$includes] {
-        file copy -force [file join $root char $source] [file join $folder $source]
+    file copy -force [file join $root char $deck] [file join $folder $deck]
+    foreach source $includes {
+        if {[file tail $source] eq $source} {
+            set source [file join char $source]
+        }
+        file copy -force [file join $root $source] [file join $folder [file tail $source]]
     }
 
     set channel [open [file join $folder corner.sp] w]
     puts $channel "* $name at $vdd V, written by char/run.tcl"
-    puts $channel ".lib $library $section"
+    foreach kind $libraries path [lrange $paths 1 end] {
+        puts $channel ".lib $path [dict get $sections $kind]"
+    }
     puts $channel ".temp $temperature"
     puts $channel ".param vdd = $vdd"
     foreach {key value} $params {
@@ -242,6 +290,29 @@ proc char::parse {text names temperature} {
     return $values
 }
 
+# Figures of the selected set from one log. The VCDL log is read twice:
+# first for the end of its curve, which gives the names of its points, then
+# whole. A point past that end is refused, so the curve and its end agree.
+proc char::figures {text temperature} {
+    variable set
+    if {$set ne "vcdl"} {
+        return [parse $text [names] $temperature]
+    }
+    set head   [parse $text {vcdl_step_v vcdl_past_v} $temperature]
+    set step   [dict get $head vcdl_step_v]
+    set past   [dict get $head vcdl_past_v]
+    set points [expr {round($past / $step)}]
+    if {abs($points * $step - $past) > 1e-6 * $step} {
+        error "figure vcdl_past_v is not on the grid of $step V: $past"
+    }
+    foreach {line point} [regexp -all -inline -line {^\s*vcdl_ns_(\d+)\s*=} $text] {
+        if {$point >= $points} {
+            error "figure vcdl_ns_$point lies past vcdl_past_v = $past"
+        }
+    }
+    parse $text [names $points] $temperature
+}
+
 # -----------------------------------------------------------------------------
 # Table
 # -----------------------------------------------------------------------------
@@ -259,15 +330,22 @@ proc char::banner {title rerun} {
     variable deck
     variable includes
     set rule "# [string repeat - 77]"
+    set source "char/$deck ([join $includes {, }])."
+    if {[string length $source] > 40} {
+        return [list $rule "# $title" $rule "# Generated by char/run.tcl from char/$deck" \
+            "# ([join $includes {, }])." "# Do not edit, rerun `$rerun` instead."]
+    }
     list $rule "# $title" $rule \
-        "# Generated by char/run.tcl from char/$deck ([join $includes {, }]). Do not edit," \
+        "# Generated by char/run.tcl from $source Do not edit," \
         "# rerun `$rerun` instead."
 }
 
 proc char::write_table {path results} {
     variable set
-    if {$set eq "qtrans"} {
-        return [write_charge $path $results]
+    switch -- $set {
+        qtrans {return [write_charge $path $results]}
+        vcdl   {return [write_vcdl $path $results]}
+        logic  {return [write_logic $path $results]}
     }
     variable corners
     variable supplies
@@ -321,6 +399,66 @@ proc char::write_charge {path results} {
                     lappend lines $line
                 }
             }
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc char::write_vcdl {path results} {
+    variable corners
+    variable supplies
+    set lines [banner "vcdl.tab   VCDL stage delay against its control voltage" \
+        "tclsh char/run.tcl vcdl"]
+    lappend lines "# One stage of benches/study/ctrl/ctrl.spice, clocked at 6.78 MHz. delay: the"
+    lappend lines "# clock's rise to the fall of the stage output, each at half the supply. The"
+    lappend lines "# last row of each corner and supply is the first control voltage at which the"
+    lappend lines "# delay passes half a period, where the clock's fall resets the stage first."
+    lappend lines "# corner   vdd   vctrl_v  delay_ns"
+    foreach {name section temperature} $corners {
+        foreach vdd $supplies {
+            set values [dict get $results $name $vdd]
+            set step   [dict get $values vcdl_step_v]
+            set points [expr {round([dict get $values vcdl_past_v] / $step)}]
+            for {set point 0} {$point <= $points} {incr point} {
+                set line "  [format %-9s $name][format %-6s $vdd]"
+                append line [format %-9.2f [expr {$point * $step}]]
+                if {$point < $points} {
+                    append line [format %.3f [dict get $values vcdl_ns_$point]]
+                } else {
+                    append line past
+                }
+                lappend lines $line
+            }
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc char::write_logic {path results} {
+    variable corners
+    variable supplies
+    variable logic
+    set lines [banner "logic.tab   charge pump, non-overlap and compensation delays" \
+        "tclsh char/run.tcl logic"]
+    lappend lines "# The blocks of benches/study/ctrl/ctrl.spice. up, dn: pump currents with the"
+    lappend lines "# output at half the supply. bottom, top: output voltages where DN and UP fall"
+    lappend lines "# 10 % below those. no1: CLK rise to ckd1 rise, no2: CLK fall to ckd2 rise,"
+    lappend lines "# both with the NAND3 loads. ckb: CLK fall to ckb rise. cp: sense delay from"
+    lappend lines "# the drain's fall to the rise of the sense inverter's output."
+    lappend lines "# corner   vdd   up_ua   dn_ua   bottom_v  top_v   no1_ns  no2_ns  ckb_ns  cp_ns"
+    set widths {8 8 10 8 8 8 8 0}
+    foreach {name section temperature} $corners {
+        foreach vdd $supplies {
+            set values [dict get $results $name $vdd]
+            set line "  [format %-9s $name][format %-6s $vdd]"
+            foreach figure $logic width $widths {
+                append line [format %-*.3f $width [dict get $values $figure]]
+            }
+            lappend lines [string trimright $line]
         }
     }
     set channel [open $path w]
@@ -401,7 +539,7 @@ proc char::run {} {
         lassign [corner $name] section temperature
         if {$failure ne ""} {
             lappend failures "$name $vdd: ngspice exit: $failure"
-        } elseif {[catch {parse $text [names] $temperature} values]} {
+        } elseif {[catch {figures $text $temperature} values]} {
             lappend failures "$name $vdd: $values (see [file join $folder ngspice.log])"
         } else {
             dict set results $name $vdd $values

@@ -74,22 +74,32 @@ built names the later work that covers it.
      - A dropped VCDL stage is not shown to fail.
      - The VCDL range is shortest at ff_cold and 3.3 V.
      - medium
-     - swadt names the point where one stage fewer falls short.
-     - The VCDL sizing and the planted faults, which follow.
+     - swadt names the point where one stage fewer falls short. The
+       reference spec needs one stage; with none, half 1 falls short at tt,
+       2.5 V, k = 0.05.
+     - ``tests/loop.test`` (the count covers a table written for the test,
+       one fewer falls short at the point named, the slowest and fastest
+       corners given in both orders). The planted fault of a dropped stage
+       follows with the closed-loop benches.
    * - 7
      - CI does not fit its time on two cores.
      - 20 to 25 PMOS fingers of 200 um cost about 9 s per cycle.
      - high
      - At most 10 fingers per switch, each a 400 um stripe, with two
        stripes to a leaf. The reference bridge has 36 devices.
-     - ``doc/budget.md``, measured on the extracted bridge.
+     - ``doc/budget.md``, measured on the extracted bridge and on the
+       extracted ``ccbridge`` of the ``maxdelay`` decks (99 controller
+       devices and 36 in the bridge, 2.1 s per cycle at the bench's print
+       step of T/200).
    * - 8
      - The kit's DRC deck refuses Magic's npn13G2 and rppd.
      - The pump's bias resistor and the sensor fail DRC on the first build.
      - medium
      - npn13G2 from the kit's primitive library, EXTBlock over every rppd,
        resistors drawn with ``bar 0``.
-     - DRC of the pump leaf and of tsense, which follow.
+     - DRC of ``ccbridge`` in sign-off, which holds the pump bias's rppd
+       serpentine, its heads cut in squares as with ``bar 0`` and EXTBlock
+       added by ``cells/draw/extblock.py`` when the layout is written. DRC of tsense follows.
    * - 9
      - Separate NMOS source pins and wide fingers break the latch-up rules.
      - A 20 um NMOS drawn by the generator failed LU.b, and a tie that cuts

@@ -142,7 +142,55 @@ proc swadt::report::text {sizing spec_file table} {
         lassign $entry k ratio corner vdd
         lappend rows [list $k [format %.3f $ratio] "$corner $vdd V"]
     }
-    lappend parts [table {k "least Q_max / Q_need" "at"} $rows]
+    lappend parts [table {k "least Q_max / Q_need" "at"} $rows] ""
+
+    # loop and VCDL
+    set margin [dict get $sizing loop_margin]
+    set fewer  [dict get $sizing vcdl_fewer]
+    lappend parts "## Loop and VCDL" ""
+    lappend parts "The loop filter is sized at the lock of half 1 at tt, [dict get $spec vdd_max] V,\
+        k [dict get $spec k_nom], and the VCDL stage count covers the lock delay at every point\
+        within the pump range less $margin V." ""
+    lappend parts [table {Quantity Value} [list \
+        [list "VCDL stages" [dict get $sizing vcdl_stages]] \
+        [list "one stage fewer" [format "%d stage(s) fall short by %.2f ns at %s" \
+            [dict get $fewer stages] [expr {[dict get $fewer shortfall] * 1e9}] \
+            [swadt::loop::name $fewer]]] \
+        [list "lock voltage" [format "%.3f V" [dict get $sizing loop_lock_v]]] \
+        [list K_VCDL [format "%.1f ns/V" [expr {[dict get $sizing loop_k_vcdl] * 1e9}]]] \
+        [list I_cp [format "%.2f uA" [expr {[dict get $sizing loop_i_cp] * 1e6}]]] \
+        [list C_F [format "%d cap_cmim squares of 12 um, %.3f pF (%.3f pF before rounding)" \
+            [dict get $sizing loop_cf_units] [expr {[dict get $sizing loop_cf] * 1e12}] \
+            [expr {[dict get $sizing loop_cf_exact] * 1e12}]]] \
+        [list g [format "%.3f (%.3f for fu_ratio = %s)" [dict get $sizing loop_g] \
+            [dict get $sizing loop_g_target] [dict get $spec fu_ratio]]] \
+        [list "f_u, single-pole" [format "%.0f kHz" [expr {[dict get $sizing loop_fu] / 1e3}]]] \
+        [list "f_u, discrete" [format "%.0f kHz" [expr {[dict get $sizing loop_fu_discrete] / 1e3}]]]]] ""
+    lappend parts "The pump, the delays of the controller and the range of the VCDL at every corner\
+        and supply. Where a range reads \"at least\", the pump's top less the margin lies beyond the\
+        last characterised delay, which the stage reaches there." ""
+    set rows {}
+    foreach row [dict get $sizing loop_blocks] {
+        dict with row {}
+        lappend rows [list $corner "$vdd V" [format "%.2f uA" [expr {$i_cp * 1e6}]] \
+            [format "%.3f to %.3f V" $bottom $top] [format "%.2f ns" [expr {$t_cp * 1e9}]] \
+            [format "%.2f ns" [expr {$t_no1 * 1e9}]] [format "%.2f ns" [expr {$t_no2 * 1e9}]] \
+            [format "%.2f ns" [expr {$t_ckb * 1e9}]] [format "%.2f ns" [expr {$t_zero * 1e9}]] \
+            [format "%.2f to %s%.2f ns" [expr {$shortest * 1e9}] [expr {$known ? "" : "at least "}] \
+                [expr {$longest * 1e9}]]]
+    }
+    lappend parts [table {Corner Supply I_cp "pump range" t_cp t_no1 t_no2 t_ckb "VCDL at 0 V" \
+        "VCDL range"} $rows] ""
+    lappend parts "The predicted lock voltage of each half at the bench couplings, with its margin\
+        to each end of the pump range." ""
+    set rows {}
+    foreach lock [dict get $sizing lock_points] {
+        dict with lock {}
+        lappend rows [list $corner "$vdd V" $k $half [format "%.2f ns" [expr {$delay * 1e9}]] \
+            [format "%.3f V" $vctrl] [format "%.3f to %.3f V" $bottom $top] \
+            [format "%.3f V" $margin_low] [format "%.3f V" $margin_high]]
+    }
+    lappend parts [table {Corner Supply k Half "lock delay" VCTRL "pump range" "to bottom" "to top"} $rows]
     join $parts \n
 }
 

@@ -54,7 +54,10 @@ proc swadt::tile::row {y span straps} {
     }
 }
 
+# The label sits on a small square of its own layer, so that the port is
+# drawn in the top cell even where the metal under it belongs to a leaf.
 proc swadt::tile::port_label {text layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $text c $layer
     port make
@@ -323,16 +326,22 @@ proc swadt::tile::bridge_ports {arrays columns top_columns} {
     variable plan
     set pad [dict get $plan pad]
     set high [dict get $top_columns high]
+    set ports [dict create]
     dict for {net span} [dict get $top_columns x] {
-        port_label $net metal7 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}] [expr {$high + $pad / 2.0}]
+        dict set ports $net [list metal7 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}] \
+            [expr {$high + $pad / 2.0}]]
     }
     foreach {net switch} {NT1 MN1 NT2 MN2} {
         lassign [dict get $columns $switch] x1 x2 low_row
         set span [dict get $arrays $switch span]
         set leaf [dict get $arrays $switch leaf]
         set x [expr {$switch eq "MN1" ? ($x2 + [lindex $span 0]) / 2.0 : ($x1 + [lindex $span 1]) / 2.0}]
-        port_label $net metal2 $x [expr {$low_row + [dict get $leaf gate_row] / 2.0}]
+        dict set ports $net [list metal2 $x [expr {$low_row + [dict get $leaf gate_row] / 2.0}]]
     }
+    dict for {net place} $ports {
+        port_label $net {*}$place
+    }
+    return $ports
 }
 
 # ----------------------------------------------------------------------------
@@ -357,9 +366,463 @@ proc swadt::tile::bridge {} {
     set rowset  [metal_rows $arrays]
     set top     [metal_columns $arrays $rowset]
     cross_gates $arrays $columns [dict get $top x]
-    bridge_ports $arrays $columns $top
+    set ports [bridge_ports $arrays $columns $top]
+
+    # features that the central block connects to
+    variable plan
+    variable bridge_geometry
+    set mn1 [dict get $arrays MN1]
+    set row [expr {[dict get $mn1 y] + [dict get $mn1 leaf row_low] + [dict get $mn1 leaf gate_row] / 2.0}]
+    set bridge_geometry [dict create \
+        MN1 [dict get $mn1 span] \
+        MN2 [dict get $arrays MN2 span] \
+        gate_row $row \
+        band_low [expr {[dict get $arrays lowest] - [dict get $plan band] - [dict get $plan pad]}] \
+        TX1 [dict get $top x TX1] \
+        TX2 [dict get $top x TX2] \
+        VSS [dict get $top x VSS] \
+        ports $ports]
 
     select top cell
     save [file join $folder bridge]
     return [box values]
+}
+
+# ----------------------------------------------------------------------------
+# Controller leaves
+# ----------------------------------------------------------------------------
+# Each leaf is drawn once, from the logic catalog of gates.tcl or by its own
+# procedure in analog.tcl, and returns its width, height and pin places.
+
+set swadt::tile::channel_plan {
+    track_pitch 0.70
+    track_width 0.30
+    track_gap   0.90
+    track_low   1.00
+    via         0.20
+    stub        0.30
+}
+
+proc swadt::tile::leaf_cells {folder leaves} {
+    set cells [dict create]
+    foreach leaf $leaves {
+        file delete -force [file join $folder $leaf.mag]
+        if {[dict exists $swadt::row::catalog $leaf]} {
+            set geometry [swadt::row::gate $leaf [dict get $swadt::row::catalog $leaf]]
+        } elseif {[llength [info commands ::swadt::row::$leaf]]} {
+            set geometry [swadt::row::$leaf $leaf]
+        } else {
+            error "no drawing for leaf $leaf"
+        }
+        if {![dict exists $geometry height]} {
+            dict set geometry height [dict get $swadt::row::rules height]
+        }
+        select top cell
+        dict set geometry bbox [box values]
+        save [file join $folder $leaf]
+        dict set cells $leaf $geometry
+    }
+    return $cells
+}
+
+# ----------------------------------------------------------------------------
+# One row of leaves
+# ----------------------------------------------------------------------------
+# Places the instances side by side from (x, y) in their netlist order and
+# returns {inst leaf x} of each, with the row's right end.
+
+# Places a leaf with its origin at (x, y).
+proc swadt::tile::put {cells leaf x y} {
+    lassign [dict get $cells $leaf bbox] llx lly
+    box values [expr {$x + $llx}]um [expr {$y + $lly}]um [expr {$x + $llx}]um [expr {$y + $lly}]um
+    getcell $leaf
+}
+
+proc swadt::tile::leaf_row {instances cells x y} {
+    set placed {}
+    foreach instance $instances {
+        lassign $instance name leaf
+        put $cells $leaf $x $y
+        lappend placed [list $name $leaf $x]
+        set x [expr {$x + [dict get $cells $leaf width]}]
+    }
+    list $placed $x
+}
+
+# Pin places along a row, {net {x ...}}, without the rails.
+proc swadt::tile::row_nets {instances placed cells rails} {
+    set nets [dict create]
+    foreach instance $instances place $placed {
+        lassign $instance name leaf pins
+        set x [lindex $place 2]
+        dict for {port net} $pins {
+            if {$net in $rails} {
+                continue
+            }
+            if {![dict exists $cells $leaf pins $port]} {
+                error "leaf $leaf has no pin $port for $name"
+            }
+            dict lappend nets $net [expr {$x + [dict get $cells $leaf pins $port]}]
+        }
+    }
+    return $nets
+}
+
+# ----------------------------------------------------------------------------
+# Channel above a row
+# ----------------------------------------------------------------------------
+# Each net gets a metal3 track over its places. A place on the row takes a
+# metal2 stub from the row's top up to the track. A place in risers takes a
+# metal4 riser instead, from the track to the given height: up to the
+# channel's top edge for a net that leaves, or down to a loop filter under
+# the row. Returns {net {track_y left right}} and the channel's top edge.
+
+proc swadt::tile::channel {nets risers y} {
+    variable channel_plan
+    dict with channel_plan {}
+    set assigned [swadt::route::tracks $nets $track_gap]
+    set count [expr {[tcl::mathfunc::max -1 {*}[dict values $assigned]] + 1}]
+    set top [expr {$y + $track_low + $count * $track_pitch + $track_low}]
+    set result [dict create]
+    set half [expr {$track_width / 2.0}]
+    set v [expr {$via / 2.0}]
+    dict for {net places} $nets {
+        set ty [expr {$y + $track_low + [dict get $assigned $net] * $track_pitch}]
+        set middle [expr {$ty + $half}]
+        set left [tcl::mathfunc::min {*}$places]
+        set right [tcl::mathfunc::max {*}$places [expr {$left + $track_width}]]
+        rect metal3 [expr {$left - $half}] $ty [expr {$right + $half}] [expr {$ty + $track_width}]
+        foreach x $places {
+            set riser {}
+            if {[dict exists $risers $net]} {
+                set riser [lsearch -inline -index 0 -real [dict get $risers $net] $x]
+            }
+            if {$riser ne ""} {
+                set end [lindex $riser 1]
+                if {$end eq "top"} {
+                    set end $top
+                }
+                set width [expr {max($track_width, [lindex $riser 2])}]
+                rect metal4 [expr {$x - $width / 2.0}] [expr {min($ty, $end)}] [expr {$x + $width / 2.0}] \
+                    [expr {max($ty + $track_width, $end)}]
+                rect via3 [expr {$x - $v}] [expr {$middle - $v}] [expr {$x + $v}] [expr {$middle + $v}]
+            } else {
+                rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$ty + $track_width}]
+                rect via2 [expr {$x - $v}] [expr {$middle - $v}] [expr {$x + $v}] [expr {$middle + $v}]
+            }
+        }
+        dict set result $net [list $ty $left $right]
+    }
+    list $result $top
+}
+
+# ----------------------------------------------------------------------------
+# Controller cell
+# ----------------------------------------------------------------------------
+# The leaves stand in one row in netlist order. A leaf on the gate-drive
+# supply stands apart from its neighbours on VDDC by supply_gap, and the VSS
+# rail is cut there too: the gate buffers return the NMOS gate charge
+# through their own ground run, which would otherwise lift the
+# controller's ground by a few hundred mV at each gate edge. Each loop filter is an array of cf_unit under the row,
+# its top plate rising in metal4 to its track and its bottom plate joined
+# to the VSS rail in metal1. Nets that leave the controller run on past the
+# row's right end, each to a metal4 riser up to the channel's top edge.
+# Returns the places that the assembly needs, in the cell's coordinates.
+
+set swadt::tile::ctrl_plan {
+    supply_gap   3.0
+    exit_first   3.0
+    exit_pitch   2.5
+    exit_width   0.6
+    cf_columns   4
+    cf_gap       2.0
+    rails        {VDDC VSS VDRV}
+}
+
+proc swadt::tile::controller {name instances cells exits} {
+    variable ctrl_plan
+    dict with ctrl_plan {}
+    set height [dict get $swadt::row::rules height]
+    set rail [dict get $swadt::row::rules rail]
+
+    set folder [dict get $::tile out]
+    file delete -force [file join $folder $name.mag]
+    load $name -silent
+    set row {}
+    set filters [dict create]
+    foreach instance $instances {
+        if {[lindex $instance 1] eq "cf_unit"} {
+            dict lappend filters [dict get [lindex $instance 2] PLUS] $instance
+        } else {
+            lappend row $instance
+        }
+    }
+
+    # leaves, the gate buffers on their own supply
+    set x 0.0
+    set split ""
+    set placed {}
+    set previous ""
+    set supplies [dict create]
+    foreach instance $row {
+        lassign $instance inst leaf pins
+        set supply [expr {[dict exists $pins VDRV] ? "VDRV" : "VDDC"}]
+        if {$previous ne "" && $supply ne $previous} {
+            set split $x
+            set x [expr {$x + $supply_gap}]
+        }
+        put $cells $leaf $x 0.0
+        lappend placed [list $inst $leaf $x]
+        if {![dict exists $supplies $supply]} {
+            dict set supplies $supply [expr {$x + 1.0}]
+        }
+        set x [expr {$x + [dict get $cells $leaf width]}]
+        set previous $supply
+    }
+    set right $x
+    set nets [row_nets $row $placed $cells $rails]
+
+    # exits past the row's right end
+    set risers [dict create]
+    set exit_x [dict create]
+    set index 0
+    foreach net $exits {
+        if {![dict exists $nets $net]} {
+            error "controller: no pin of exit net $net"
+        }
+        set place [expr {$right + $exit_first + $index * $exit_pitch}]
+        dict lappend nets $net $place
+        dict lappend risers $net [list $place top $exit_width]
+        dict set exit_x $net $place
+        incr index
+    }
+
+    # loop filters under the row, each under its own net's pins
+    set arrays [dict create]
+    dict for {net units} $filters {
+        set unit [lindex [dict get $cells cf_unit pins PLUS] 0]
+        set unit_y [dict get $cells cf_unit pin_y PLUS]
+        set minus_y [dict get $cells cf_unit pin_y MINUS]
+        set width [dict get $cells cf_unit width]
+        set tall [dict get $cells cf_unit height]
+        set rows [expr {int(ceil([llength $units] / double($cf_columns)))}]
+        set places [lsort -real [dict get $nets $net]]
+        set x0 [expr {[lindex $places 0] + 2.0 - $unit}]
+        set y0 [expr {-$cf_gap - $rows * $tall}]
+        set index 0
+        foreach instance $units {
+            set column [expr {$index % $cf_columns}]
+            set line [expr {$index / $cf_columns}]
+            put $cells cf_unit [expr {$x0 + $column * $width}] [expr {$y0 + $line * $tall}]
+            incr index
+        }
+        # top plate from the top row's first unit, bottom plate from its second
+        set top_row [expr {$y0 + ($rows - 1) * $tall}]
+        set riser [expr {$x0 + $unit}]
+        dict lappend nets $net $riser
+        dict lappend risers $net [list $riser [expr {$top_row + $unit_y}] 0.3]
+        set minus [expr {$x0 + $width + $unit}]
+        set my [expr {$top_row + $minus_y}]
+        stack_down $minus $my 3
+        rect metal1 [expr {$minus - 0.15}] $my [expr {$minus + 0.15}] $rail
+        dict set arrays $net [list $x0 $y0]
+    }
+
+    set result [channel $nets $risers $height]
+    lassign $result tracks top
+    select top cell
+    save [file join $folder $name]
+    dict create right $right top $top tracks $tracks exits $exit_x supplies $supplies \
+        placed $placed arrays $arrays split $split
+}
+
+# Vias from metal level high down to metal level low at (x, y), a pad on
+# each metal.
+proc swadt::tile::stack_down {x y high {low 1}} {
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        foreach metal [list metal$level metal[expr {$level + 1}]] {
+            rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Central block
+# ----------------------------------------------------------------------------
+# The controller stands turned by 90 degrees to the left of the bridge, its
+# channel facing it and its exits below the bridge's bottom edge. From each
+# exit a metal5 run leads under the bridge to a metal4 riser: the NMOS
+# gates land on their bottom gate rows, TX1 on its cross-gate pad and TX2
+# and VSS on stacks under their top metal columns. In the controller's
+# frame (x, y) maps to (y + dx, dy - x).
+
+set swadt::tile::block_plan {
+    gap          4.0
+    exit_y      -8.0
+    vss_y      -18.0
+    quiet_gap    5.0
+    strap_y     -1.3
+    strap_half   0.4
+    riser        0.6
+    ground       3.0
+    gate_inset   1.6
+    gate_half    0.25
+    stack        3.0
+}
+
+proc swadt::tile::turned {dx dy x y} {
+    list [expr {$y + $dx}] [expr {$dy - $x}]
+}
+
+proc swadt::tile::ccbridge {instances cells} {
+    variable plan
+    variable block_plan
+    dict with block_plan {}
+    set folder [dict get $::tile out]
+    set exits {NT1 NT2 TX1 TX2}
+
+    # bridge and controller cells
+    set bridge_box [bridge]
+    set ctrl [controller ctrl $instances $cells $exits]
+    set first [dict get $ctrl exits NT1]
+    set rail [dict get $swadt::row::rules rail]
+    variable bridge_geometry
+    set geometry $bridge_geometry
+
+    # VSS rail of the buffers on past the exits, for their ground run, and
+    # the controller's rail from the supply gap under the row to its own
+    load ctrl -silent
+    set ground [expr {$first + $exit_y - $vss_y}]
+    set tail [expr {$ground + $stack}]
+    rect metal1 [dict get $ctrl right] 0 $tail $rail
+    set split [dict get $ctrl split]
+    if {$split eq ""} {
+        error "ccbridge: the controller has no gate buffers apart on VDRV"
+    }
+    set quiet [expr {$ground + $quiet_gap}]
+    set strap [expr {$strap_y - $strap_half}]
+    rect metal1 $split 0 [expr {$split + 0.8}] $rail
+    stack_down [expr {$split + 0.4}] [expr {$rail / 2.0}] 2
+    rect metal2 [expr {$split + 0.2}] $strap [expr {$split + 0.6}] [expr {$rail / 2.0}]
+    rect metal2 [expr {$split + 0.2}] $strap $quiet [expr {$strap_y + $strap_half}]
+    select top cell
+    set ctrl_box [box values]
+    save [file join $folder ctrl]
+
+    file delete -force [file join $folder ccbridge.mag]
+    load ccbridge -silent
+    lassign $bridge_box bx1 by1
+    box values ${bx1}um ${by1}um ${bx1}um ${by1}um
+    getcell bridge
+    set dx [expr {$bx1 - $gap - [dict get $ctrl top]}]
+    set dy [expr {$first + $exit_y}]
+    lassign $ctrl_box cx1 cy1 cx2 cy2
+    box values [expr {$cy1 + $dx}]um [expr {$dy - $cx2}]um [expr {$cy1 + $dx}]um [expr {$dy - $cx2}]um
+    getcell ctrl 90
+
+    # bridge features from its floorplan
+    set edge [expr {[dict get $ctrl top] + $dx}]
+    set band [dict get $geometry band_low]
+    set targets [dict create \
+        NT1 [list [expr {[lindex [dict get $geometry MN1] 0] + $gate_inset}] [dict get $geometry gate_row] gate] \
+        NT2 [list [expr {[lindex [dict get $geometry MN2] 1] - $gate_inset}] [dict get $geometry gate_row] gate] \
+        TX1 [list [expr {([lindex [dict get $geometry TX1] 0] + [lindex [dict get $geometry TX1] 1]) / 2.0}] \
+            [expr {$band + $stack / 2.0}] pad] \
+        TX2 [list [expr {[lindex [dict get $geometry TX2] 1] - $stack}] $band stack]]
+    foreach net $exits {
+        lassign [turned $dx $dy [dict get $ctrl exits $net] 0] - y
+        lassign [dict get $targets $net] x ty kind
+        run_to [expr {$edge - 0.3}] $y $x $ty $kind
+    }
+
+    # grounds: the buffers' rail and the controller's strap, each to a stack
+    # under the VSS column
+    set vss [expr {([lindex [dict get $geometry VSS] 0] + [lindex [dict get $geometry VSS] 1]) / 2.0}]
+    lassign [turned $dx $dy $ground [expr {$rail / 2.0}]] rx ry
+    stack_up $rx $ry 1 5 1
+    run_to $rx $ry $vss $band stack 1
+    lassign [turned $dx $dy [expr {$quiet - 1.2}] $strap_y] rx ry
+    stack_up $rx $ry 2 5 1
+    run_to $rx $ry $vss $band stack 1
+
+    # ports
+    foreach net {CLK RSTN VCTRL1 VCTRL2} {
+        lassign [dict get $ctrl tracks $net] ty left
+        lassign [turned $dx $dy $left [expr {$ty + 0.15}]] px py
+        port_label $net metal3 $px $py
+    }
+    set height [dict get $swadt::row::rules height]
+    foreach net {VDDC VDRV} {
+        lassign [turned $dx $dy [dict get $ctrl supplies $net] [expr {$height - $rail / 2.0}]] px py
+        port_label $net metal1 $px $py
+    }
+    dict for {net place} [dict get $geometry ports] {
+        port_label $net {*}$place
+    }
+
+    select top cell
+    save [file join $folder ccbridge]
+    return [box values]
+}
+
+# A metal5 run at y from x1 to x2, then a metal4 riser at x2 up to the
+# target y: onto a gate row (down to metal2), into a pad's metal4, or into
+# a stack up to the top metal column. A wide run carries ground current on
+# via arrays.
+proc swadt::tile::run_to {x1 y x2 target kind {wide 0}} {
+    variable block_plan
+    set half [expr {[dict get $block_plan [expr {$wide ? "ground" : "riser"}]] / 2.0}]
+    set stack [dict get $block_plan stack]
+    set cut [expr {$wide ? 0.6 : 0.1}]
+    rect metal5 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] \
+        [expr {$y + $half}]
+    rect via4 [expr {$x1 - $cut}] [expr {$y - $cut}] [expr {$x1 + $cut}] [expr {$y + $cut}]
+    rect via4 [expr {$x2 - $cut}] [expr {$y - $cut}] [expr {$x2 + $cut}] [expr {$y + $cut}]
+    switch -- $kind {
+        gate {
+            # The gate row's via1 strip fills its metal2, and anything painted
+            # over it in Magic would cut the strip, so the vias land on a
+            # metal2 tab that meets the row's lower edge.
+            set edge [expr {$target - [dict get $block_plan gate_half]}]
+            set land [expr {$edge - 0.6}]
+            rect metal4 [expr {$x2 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$land + $half}]
+            stack_down $x2 $land 4 2
+            rect metal2 [expr {$x2 - 0.2}] [expr {$land - 0.2}] [expr {$x2 + 0.2}] $edge
+            return
+        }
+        pad {
+            rect metal4 [expr {$x2 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$target + $half}]
+            return
+        }
+        stack {
+            rect metal4 [expr {$x2 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$target + $stack}]
+            stack_up $x2 [expr {$target + $stack / 2.0}] 4 7 $wide
+            return
+        }
+    }
+    error "run_to: unknown target $kind"
+}
+
+# Vias from metal level low up to high at (x, y), a pad on each metal. The
+# top vias and metals take the sizes of the bridge's own stacks, and a wide
+# stack takes via arrays below them too.
+proc swadt::tile::stack_up {x y low high {wide 0}} {
+    set cuts {1 0.2 2 0.2 3 0.2 4 0.2 5 2.0 6 3.0}
+    set pads {1 0.5 2 0.5 3 0.5 4 0.5 5 3.0 6 3.0 7 3.0}
+    if {$wide} {
+        set cuts {1 1.2 2 1.2 3 1.2 4 1.2 5 2.0 6 3.0}
+        set pads {1 1.6 2 1.6 3 1.6 4 1.6 5 3.0 6 3.0 7 3.0}
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set size [expr {[dict get $cuts $level] / 2.0}]
+        rect via$level [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+        foreach metal [list $level [expr {$level + 1}]] {
+            set pad [expr {[dict get $pads $metal] / 2.0}]
+            if {$metal == 5 && $high <= 5} {
+                set pad [expr {$wide ? 1.5 : 0.3}]
+            }
+            rect metal$metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+    }
 }

@@ -199,4 +199,135 @@ test char-check-4 {tt 3.3 V drain current at the table vth is 100 nA W/L} -body 
          [within [second pmos_id_at_vth_ratio] 0.95 1.05]
 } -result {1 1}
 
+# -----------------------------------------------------------------------------
+# Controller sets
+# -----------------------------------------------------------------------------
+# The logs are real runs of char/vcdl.sp and char/logic.sp at tt, 3.3 V.
+
+test char-vcdl-1 {a complete VCDL log gives the curve up to its end} -setup {
+    char::use vcdl
+} -body {
+    set values [char::figures [case vcdl_tt_3.3.out] 27]
+    list [dict size $values] [dict get $values vcdl_past_v] [dict get $values vcdl_ns_0] \
+        [dict get $values vcdl_ns_32]
+} -cleanup {
+    char::use mos_hv
+} -result {35 1.65 35.3352 72.6544}
+
+test char-vcdl-2 {a VCDL log without a point of its curve is refused} -setup {
+    char::use vcdl
+} -body {
+    char::figures [string map {"vcdl_ns_12 = 35.6288\n" ""} [case vcdl_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure vcdl_ns_12 missing from the log}
+
+test char-vcdl-3 {a garbled VCDL delay is refused} -setup {
+    char::use vcdl
+} -body {
+    char::figures [string map {{vcdl_ns_19 = 41.0845} {vcdl_ns_19 = 4l.0845}} [case vcdl_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure vcdl_ns_19 is not a number: 4l.0845}
+
+test char-vcdl-4 {a VCDL log that stops before its end is refused} -setup {
+    char::use vcdl
+} -body {
+    set text [case vcdl_tt_3.3.out]
+    char::figures [string range $text 0 [string first "vcdl_past_v" $text]-1] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure vcdl_past_v missing from the log}
+
+test char-vcdl-5 {a VCDL point past the end of the curve is refused} -setup {
+    char::use vcdl
+} -body {
+    char::figures "[case vcdl_tt_3.3.out]\nvcdl_ns_33 = 77.1\n" 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure vcdl_ns_33 lies past vcdl_past_v = 1.65}
+
+test char-vcdl-6 {an end off the grid is refused} -setup {
+    char::use vcdl
+} -body {
+    char::figures [string map {{vcdl_past_v = 1.65} {vcdl_past_v = 1.63}} [case vcdl_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure vcdl_past_v is not on the grid of 0.05 V: 1.63}
+
+test char-logic-1 {a complete logic log gives every figure} -setup {
+    char::use logic
+} -body {
+    set values [char::figures [case logic_tt_3.3.out] 27]
+    list [dict size $values] [dict get $values pump_up_ua] [dict get $values pump_bottom_v] \
+        [dict get $values ckb_ns] [dict get $values sense_ns]
+} -cleanup {
+    char::use mos_hv
+} -result {8 9.41385 0.401662 0.21388 3.07163}
+
+test char-logic-2 {a logic log without the sense delay is refused} -setup {
+    char::use logic
+} -body {
+    char::figures [string map {"sense_ns = 3.07163\n" ""} [case logic_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure sense_ns missing from the log}
+
+test char-logic-3 {a garbled pump current is refused} -setup {
+    char::use logic
+} -body {
+    char::figures [string map {{pump_dn_ua = 9.36811} {pump_dn_ua = 9.3681l}} [case logic_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure pump_dn_ua is not a number: 9.3681l}
+
+test char-logic-4 {a logic log with a failed measure is refused} -setup {
+    char::use logic
+} -body {
+    char::figures [string map {"sense_ns = 3.07163\n" \
+        "Error: measure  a_rise  when(WHEN) : out of interval\nsense_ns = 3.07163\n"} \
+        [case logic_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -match glob -result {ngspice error at log line *Error: measure*}
+
+test char-set-1 {a controller run folder holds the study's circuit and the passive corners} -setup {
+    char::use vcdl
+    set folder [makeDirectory char_vcdl_ss_hot]
+} -body {
+    char::prepare $folder vcdl.sp ss_hot 2.5
+    set channel [open [file join $folder corner.sp]]
+    set corner [read $channel]
+    close $channel
+    list [lsort [glob -tails -directory $folder *]] \
+        [regexp -all -line {^\.lib \S+/cornerMOShv\.lib mos_ss$} $corner] \
+        [regexp -all -line {^\.lib \S+/cornerRES\.lib res_wcs$} $corner] \
+        [regexp -all -line {^\.lib \S+/cornerCAP\.lib cap_wcs$} $corner] \
+        [regexp -all -line {^\.temp 125$} $corner]
+} -cleanup {
+    removeDirectory char_vcdl_ss_hot
+    char::use mos_hv
+} -result {{corner.sp ctrl.spice ctrl_params.sp vcdl.sp} 1 1 1 1}
+
+test char-table-4 {the controller tables say they are generated and hold every corner} -body {
+    set result {}
+    foreach {name rows} {vcdl past logic 0} {
+        set channel [open [file join $root char $name.tab]]
+        set text [read $channel]
+        close $channel
+        set found {}
+        foreach corner {tt ss_hot ff_cold} {
+            foreach vdd {2.5 3.3} {
+                set pattern "^  $corner +$vdd +"
+                if {$rows eq "past"} {
+                    append pattern {[0-9.]+ +past$}
+                }
+                lappend found [regexp -all -line $pattern $text]
+            }
+        }
+        lappend result [string match "*Generated by char/run.tcl from char/$name.sp*" $text] $found
+    }
+    set result
+} -result {1 {1 1 1 1 1 1} 1 {1 1 1 1 1 1}}
+
 cleanupTests

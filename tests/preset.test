@@ -112,7 +112,8 @@ test preset-1.2 {element states at the clock edge at tt, k_min, 2.5 V} -body {
 
 proc selected {temp vdd k} {
     set params [file join [temporaryDirectory] params_select.sp]
-    swadt::write_params $params $::sizing spec_ref.spec
+    set sizing [dict merge $::sizing {loop_cf 2e-12 lock_points {}}]
+    swadt::write_params $params $sizing spec_ref.spec
     set channel [open $params]
     set text [read $channel]
     close $channel

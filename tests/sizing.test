@@ -37,7 +37,8 @@ set leaves [dict create \
     pmos [swadt::leaves::read [file join $root cells pfinger.spice]] \
     nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
 set charge [swadt::chartable::read_charge [case qtrans_hand.tab]]
-set hand   [swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_hand.tab] $leaves \
+set loop   [list [file join $root char vcdl.tab] [file join $root char logic.tab]]
+set hand   [swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_hand.tab] {*}$loop $leaves \
     [file join $scratch hand]]
 set pi     [expr {acos(-1)}]
 set omega  [expr {2 * $pi * 6.78e6}]
@@ -77,12 +78,12 @@ test sizing-1.3 {finger split: whole two-stripe leaves of the leaf width} -body 
 test sizing-1.4 {a design past the finger budget is refused} -body {
     set narrow [dict create pmos [swadt::leaves::read [case leaf_p100.spice]] \
                             nmos [swadt::leaves::read [case leaf_n100.spice]]]
-    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $narrow \
+    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] {*}$loop $narrow \
         [file join $scratch budget]
 } -returnCodes error -match glob -result {NMOS: * um needs 28 fingers of 100 um, more than fingers_max = 10 (keys that change this: fingers_max, power, vdd_max)}
 
 test sizing-1.5 {a leaf wider than finger_width_max is refused} -body {
-    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $leaves \
+    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] {*}$loop $leaves \
         [file join $scratch wide]
 } -returnCodes error -result {NMOS: the leaf's 400 um stripes are wider than finger_width_max (100.0 um) (key that changes this: finger_width_max)}
 
@@ -254,7 +255,8 @@ test sizing-4.3 {no PMOS width meets the charge} -body {
 proc refused {table} {
     set out [file join $::scratch refused]
     file delete -force $out
-    set code [catch {swadt::size [case spec_ref.spec] $table [case qtrans_hand.tab] $::leaves $out} message]
+    set code [catch {swadt::size [case spec_ref.spec] $table [case qtrans_hand.tab] {*}$::loop $::leaves \
+        $out} message]
     list $code $message [glob -nocomplain -directory $out -type f */*/*]
 }
 
@@ -328,7 +330,7 @@ test sizing-6.2 {bench parameters} -body {
     }
     list $names [near [dict get $values rrect_nom] [dict get $hand rrect_nom] 1e-5] \
         [near [dict get $values n_width] [expr {[dict get $hand nmos_um] * 1e-6}] 1e-9]
-} -result {{freq l1 l2 r1 r2 c1 c2 ca rrect_nom knom tdead n_fingers n_finger_w n_width n_length p_fingers p_finger_w p_width p_length ptemp} ok ok}
+} -result {{freq l1 l2 r1 r2 c1 c2 ca rrect_nom knom tdead n_fingers n_finger_w n_width n_length p_fingers p_finger_w p_width p_length cf ptemp} ok ok}
 
 # ----------------------------------------------------------------------------
 # Bench deadtime
@@ -391,7 +393,7 @@ test sizing-8.4 {the report of the hand sizing carries the flag and its tables} 
     close $channel
     list [regexp {\*\*Flag:\*\* PMOS sits on its finger budget} $text] \
         [regexp -all -line {^## } $text] [regexp {\| 0\.05 \| } $text]
-} -result {1 4 1}
+} -result {1 5 1}
 
 file delete -force $scratch
 cleanupTests

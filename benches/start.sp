@@ -1,0 +1,25 @@
+* start: ccbridge from reset with the tank at rest
+* ============================================================================
+* start.sp   lock from reset and drain voltage at turn-on
+* ============================================================================
+
+Xdut CLK RSTN TX1 TX2 VDDP1 VDDP2 VDRV VDDC VSS VCTRL1 VCTRL2 NT1 NT2 ccbridge
+.param cycles  = 60
+.param steps   = 200
+.param release = 2
+.include benches/closed_loop.inc
+.csparam release = {release}
+
+* The operating point has the tank at rest and both loop filters
+* discharged by the reset.
+VRST RSTN 0 PWL(0 0 {release*period} 0 {release*period+1n} {vdd})
+.tran {period/steps} {cycles*period}
+
+.control
+set num_threads=1
+run
+.endc
+.include benches/turn_on.inc
+.include benches/lock.inc
+
+.end

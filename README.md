@@ -2,29 +2,29 @@
 
 swadt sizes and lays out the power stage of a 6.78 MHz wireless-power transmitter on IHP SG13G2. From a spec file it sizes a cross-connected class-D bridge on a coupled tank, writes its schematic netlist and bench parameters, and tiles hand-drawn Magic leaf cells into the layout. The sizing runs in `tclsh`, the tiling in Magic's Tcl, and every figure comes from ngspice control scripts judged by the `signoff` command.
 
-The bridge follows "A Reconfigurable Cross-Connected Wireless-Power Transceiver for Bidirectional Device-to-Device Wireless Charging" (sections II-B and III). This release holds the bridge. The DLL deadtime controller, the closed-loop benches and the thermal sensor follow, and every item not yet built is a row of `signoff/pending`.
+The bridge follows "A Reconfigurable Cross-Connected Wireless-Power Transceiver for Bidirectional Device-to-Device Wireless Charging" (sections II-B and III). This release holds the bridge and the central block `ccbridge`, which adds the two DLL halves that set the NMOS deadtime, with the closed-loop benches that start, settle and step the loop on the coupled tank after extraction. The thermal sensor follows, and every item not yet built or not yet met is a row of `signoff/pending`.
 
 ## Set-up
 
 Two commands build and check the design from the default spec `specs/tx100mw.spec`:
 
-    make          # sizes the spec, draws the leaves, tiles the bridge, writes its netlist
-    make test     # tests, then signoff run signoff/txstage.toml
+    make          # sizes the spec, draws the leaves, tiles bridge and ccbridge, writes their netlists
+    make test     # tests, signoff run signoff/txstage.toml, then the prediction check
 
-`make SPEC=specs/other.spec` sizes another spec. Every built file follows the spec of the last build, so switching SPEC, or coming back to one, rebuilds what depends on it. `make test JOBS=2` passes `-j 2` to `signoff run`, for a machine with fewer cores to share. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`) and of the bridge's large-signal transition charge (`char/qtrans.tab`), whose tables are committed in `char/`.
+`make SPEC=specs/other.spec` sizes another spec. Every built file follows the spec of the last build, so switching SPEC, or coming back to one, rebuilds what depends on it. `make test JOBS=2` passes `-j 2` to `signoff run`, for a machine with fewer cores to share. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`), of the bridge's large-signal transition charge (`char/qtrans.tab`), of the controller's VCDL stage (`char/vcdl.tab`) and of its pump and logic delays (`char/logic.tab`), whose tables are committed in `char/`. `tclsh char/run.tcl NAME` reruns one of them.
 
-`swadt size` prints a summary and writes a sizing report, `build/sizing/NAME.md`, with the finger counts and on-resistances, the tank and load, the predicted power at each coupling and supply, and Q_max / Q_need. The report flags a switch that sits on its finger budget.
+`swadt size` prints a summary and writes a sizing report, `build/sizing/NAME.md`, with the finger counts and on-resistances, the tank and load, the predicted power at each coupling and supply, Q_max / Q_need, and the loop: C_F, the VCDL stage count and the predicted lock voltage of each half against the pump's range. The report flags a switch that sits on its finger budget.
 
 ## Results to expect
 
-The last line of `make test` is the verdict of `signoff`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`.
+The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.
 
-The layout is written to `build/gds/bridge.gds`. It opens in KLayout with the kit's technology and layer colours, read-only:
+The layouts are written to `build/gds/bridge.gds` and `build/gds/ccbridge.gds`. Each opens in KLayout with the kit's technology and layer colours, read-only:
 
     klayout -ne -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
-        -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/bridge.gds
+        -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/ccbridge.gds
 
-The Magic views of the leaves and the bridge are in `build/layout/mag/`.
+The Magic views of the leaves, the controller (`ctrl`), the bridge and `ccbridge` are in `build/layout/mag/`.
 
 ## Tools
 
@@ -48,11 +48,12 @@ The files are arranged as follows.
 |---|---|
 | `swadt/` | the tool: spec reader, link model, sizing, netlist writer and Magic tiling |
 | `specs/` | spec files, one `key value` a line in SI units |
-| `cells/` | leaf schematics and the Magic Tcl that draws the leaves (`cells/draw/`) |
+| `cells/` | leaf schematics (the power stripes, the controller's gates, VCDL stage, pump, bias, C_F unit and gate buffer, and `ctrl.spice`, the controller as leaf instances), and the Magic Tcl and KLayout Python that draw them (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
-| `benches/` | ngspice decks run by `signoff`; `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` (deadtime scan, print step, preset check) with their tables |
+| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle) with their tables |
+| `checks/` | the project's own checks: the prediction check |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
-| `tests/` | tcltest suites, `tests/cases/` for own inputs |
-| `doc/` | design review table and simulation budget |
+| `tests/` | tcltest suites, `tests/cases/` for own inputs, `tests/faults/` for the patches of the planted faults |
+| `doc/` | design review table, controller study and simulation budget |
 
 Nothing under `build/` is committed.
