@@ -12,7 +12,7 @@ PARAMS  := build/bench/params.sp
 GDS     := build/gds/bridge.gds build/gds/ccbridge.gds
 NETLIST := build/netlist/bridge.spice build/netlist/ccbridge.spice
 
-.PHONY: all size layout char test tests signoff prediction clean FORCE
+.PHONY: all size layout char test tests tank signoff prediction clean FORCE
 
 all: size layout
 
@@ -55,6 +55,9 @@ char:
 tests:
 	tclsh tests/all.tcl
 
+tank: $(SIZING) $(PARAMS)
+	tclsh checks/tank.tcl $(SIZING) $(PARAMS)
+
 signoff: all
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/txstage.toml
 
@@ -66,7 +69,7 @@ prediction: signoff
 	    echo "prediction: open, listed in signoff/pending"; \
 	else exit 1; fi
 
-test: all tests signoff prediction
+test: all tests tank signoff prediction
 
 clean:
 	rm -rf build

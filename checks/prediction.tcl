@@ -3,7 +3,10 @@
 # ============================================================================
 # usage: tclsh checks/prediction.tcl SIZING VALUES_CSV
 
-namespace eval swadt::prediction {}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+namespace eval swadt::prediction {
+    namespace import ::swadt::check::*
+}
 
 # figure of loop_predict, sign-off row
 set swadt::prediction::figures {
@@ -11,44 +14,20 @@ set swadt::prediction::figures {
     fu_khz       loop_bandwidth
 }
 
-set swadt::prediction::limit          0.30
-set swadt::prediction::header         {row where value unit netlist}
-set swadt::prediction::number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-proc swadt::prediction::is_number {text} {
-    variable number_pattern
-    regexp $number_pattern $text
+# sign-off row, bench that prints its figure
+set swadt::prediction::benches {
+    lock            start
+    loop_bandwidth  loopstep
 }
 
-proc swadt::prediction::text {path what} {
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot open $what: $channel"
-    }
-    set text [::read $channel]
-    close $channel
-    return $text
-}
+set swadt::prediction::limit  0.30
+set swadt::prediction::header {row where value unit netlist}
 
 # ----------------------------------------------------------------------------
 # Prediction of the sizing dict
 # ----------------------------------------------------------------------------
-# The sizing file is evaluated in a safe interpreter, so it can neither
-# reach the file system nor leave variables in this one.
-
 proc swadt::prediction::read_sizing {path} {
-    set text  [text $path "sizing file"]
-    set child [interp create -safe]
-    set status [catch {
-        $child eval $text
-        $child eval {set sizing}
-    } sizing]
-    interp delete $child
-    if {$status} {
-        error "$path: sizing file does not set sizing: $sizing"
-    }
-    if {[catch {dict size $sizing}]} {
-        error "$path: sizing is not a dict"
-    }
+    set sizing [sizing $path]
     if {![dict exists $sizing loop_predict]} {
         error "$path: sizing has no loop_predict"
     }
@@ -202,13 +181,32 @@ proc swadt::prediction::measured {rows name predict {source values}} {
     return $value
 }
 
+# signoff leaves a row out of values.csv when one of its points gave no
+# value, so the figure is then read from the bench's own log of the point,
+# SPEC/BENCH/CORNER_k_K_vdd_VDD/run.log, as the bench printed it.
+proc swadt::prediction::logged {folder name figure predict} {
+    variable benches
+    set point [format "%s_k_%s_vdd_%s" [dict get $predict corner] [dict get $predict k] \
+        [dict get $predict vdd]]
+    set path [file join $folder [dict get $benches $name] $point run.log]
+    set found [regexp -all -inline -line "^$figure = (\\S+)\$" [text $path "bench log"]]
+    if {[llength $found] != 2} {
+        error "$path: [expr {[llength $found] / 2}] lines '$figure = number' where one is needed"
+    }
+    set value [lindex $found 1]
+    if {![is_number $value] || $value <= 0} {
+        error "$path: $figure is not a number above zero ($value)"
+    }
+    return $value
+}
+
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 # Returns a dict of figures {name {predicted measured error}}, the worst
 # figure, and pass 1 or 0. On equal errors the first figure is the worst.
 
-proc swadt::prediction::compare {predict rows {source values}} {
+proc swadt::prediction::compare {predict rows {source values} {folder ""}} {
     variable figures
     variable limit
     check_predict $predict
@@ -217,7 +215,15 @@ proc swadt::prediction::compare {predict rows {source values}} {
     set worst  -1.0
     dict for {figure name} $figures {
         set predicted [dict get $predict $figure]
-        set measured  [measured $rows $name $predict $source]
+        if {[catch {measured $rows $name $predict $source} measured]} {
+            if {$folder eq "" || ![string match "*: no row $name at *" $measured]} {
+                error $measured
+            }
+            if {[catch {logged $folder $name $figure $predict} value]} {
+                error "$measured; $value"
+            }
+            set measured $value
+        }
         set error     [expr {($predicted - $measured) / double($measured)}]
         dict set result figures $figure [list $predicted $measured $error]
         if {abs($error) > $worst} {
@@ -265,7 +271,7 @@ proc swadt::prediction::main {arguments} {
     lassign $arguments sizing values
     if {[catch {
         set predict [read_sizing $sizing]
-        set result  [compare $predict [read_values $values] $values]
+        set result  [compare $predict [read_values $values] $values [file dirname $values]]
     } message]} {
         puts "prediction: FAIL ($message)"
         return 1

@@ -33,54 +33,82 @@ built names the later work that covers it.
      - ``tests/link.test`` (26 pC at X_D = 0 and 211 pC at X_D = 5 ohm,
        within 5 %); ``tests/sizing.test`` (X_D is the least that meets the
        rule against a hand Q_need, and the binding corner follows two
-       charge tables given in opposite orders). The .ac tank check over 26
-       couplings follows with the planted faults.
+       charge tables given in opposite orders); the tank check
+       ``checks/tank.tcl`` in ``make test``, an ngspice .ac of the bench
+       tank at the 26 couplings (least Q_max / Q_need 2.002 at k = 0.09,
+       ff_cold, 3.3 V, Im(Z_EQ) at least 9.0 ohm), with ``tests/tank.test``
+       (the .ac against eq. (2) at k = 0.3 and X_D = 0, and its Q_max
+       against 26 pC and 211 pC).
    * - 2
      - A correct ZVS figure fails its limit by its sign.
      - Body-diode conduction after a long deadtime reads vds_on_pct of
        about -18, which a lone maximum refuses.
      - high
-     - Every bench that prints vds_on_pct lists it in ``as_printed``. The
-       open-loop benches already do.
-     - The start, settle and mismatch benches of the closed loop, which
-       follow.
+     - Every bench that prints vds_on_pct lists it in ``as_printed``:
+       ``bridge_open``, ``start`` and ``settle``, which also lists
+       shoot_pct; ``loopstep`` lists fu_khz.
+     - ``tests/bench.test`` (the measure of ``benches/turn_on.inc`` reads a
+       negative drain as negative, takes the larger leg in both orders and
+       samples each drain on its own gate); the zvs and zvs_reset rows of
+       the sign-off run, which read -11 % to -16 % where the loop holds
+       ZVS (section 8).
    * - 3
      - Bench windows end inside the tank's transient.
      - From rest the two tank modes decay over about 10 cycles at k = 0.05
        and beat every 41 to 48 cycles.
      - high
-     - Every bench starts from the tank's steady state with ``uic`` and the
-       element ICs that swadt writes for each corner, supply and coupling.
-       ``bridge_open`` does so with a 12-cycle window.
+     - Every bench but ``start`` begins at the tank's steady state with
+       ``uic`` and the element ICs that swadt writes for each corner, supply
+       and coupling; VCTRL is preset through its port by a bench switch for
+       one cycle. ``start`` runs 60 cycles from rest and prints lock_cycles
+       only if lock comes at least 10 cycles before the window ends.
      - ``tests/preset.test`` (the preset against 100 cycles of ngspice from
-       rest, within 2 % and 1 degree); the extracted check of section 6;
-       the closed-loop benches, which follow.
+       rest, within 2 % and 1 degree); the extracted check of section 7;
+       ``tests/bench.test`` (the lock measure at 9 and 10 cycles before the
+       end); the settle rows of the sign-off run.
    * - 4
      - Loop bandwidth from reset shows the tank, not the loop.
      - tt, 3.3 V, k = 0.12: the fit gives 160 kHz to 250 kHz against a
        discrete 407 kHz.
      - medium
-     - f_u is taken from a small charge step with the tank in steady state.
-     - The loopstep bench and the prediction check, which follow.
+     - f_u is taken by ``loopstep``: the tank preset, VCTRL held at swadt's
+       predicted tt lock voltage for one cycle, then 60 mV taken off
+       VCTRL1's C_F at cycle 6.2, and 1 - g read as the ratio of the next
+       two per-cycle changes of VCTRL1 (section 8). The prediction check
+       ``checks/prediction.tcl`` compares it and the lock time with swadt's
+       discrete f_u and lock-time model.
+     - ``tests/loop.test`` (g = 0.314 gives 407 kHz, the lock-time model
+       against a hand iteration); ``tests/bench.test`` (``fu.inc`` against
+       geometric VCTRL steps of ratio 0.6 and 0.8); ``tests/prediction.test``
+       (29 % and 31 % off, both orders, missing and garbled inputs); the
+       loop_bandwidth row and the prediction check after the sign-off run.
    * - 5
      - Halving the PMOS does not fail efficiency.
      - k = 0.05, 2.5 V, ss_hot: about 90 % clean and 85 % halved, both above
        80 %.
      - high
-     - The design is not shrunk. The fault is aimed at that point and listed
-       as a miss if it is not caught.
-     - The planted circuit faults, which follow.
+     - The design is not shrunk. The fault ``pmos_halved`` (6 of the 10
+       fingers, the halved count rounded up to the pairs that the leaves
+       tile) is aimed at that point through the project row
+       ``efficiency_ss_hot``. swadt predicts 90.6 % clean and 86.7 %
+       faulted from conduction alone, so it is expected to be a miss.
+     - ``tests/faults.test`` (the prediction against a hand case); the
+       faults check of the sign-off run (section 8).
    * - 6
      - A dropped VCDL stage is not shown to fail.
      - The VCDL range is shortest at ff_cold and 3.3 V.
      - medium
      - swadt names the point where one stage fewer falls short. The
-       reference spec needs one stage; with none, half 1 falls short at tt,
-       2.5 V, k = 0.05.
+       reference spec needs one stage; with none left, half 1's gate falls
+       with the clock and its deadtime is the non-overlap delay alone.
+       swadt predicts the drain left at turn-on at every zvs_2v5 point and
+       aims ``vcdl_stage_dropped`` where it is highest, ff_cold, 2.5 V,
+       k = 0.3 (69.5 % against 0 % clean), through the project row
+       ``zvs_2v5_ff_cold``.
      - ``tests/loop.test`` (the count covers a table written for the test,
        one fewer falls short at the point named, the slowest and fastest
-       corners given in both orders). The planted fault of a dropped stage
-       follows with the closed-loop benches.
+       corners given in both orders); ``tests/faults.test``; the faults
+       check of the sign-off run (section 8).
    * - 7
      - CI does not fit its time on two cores.
      - 20 to 25 PMOS fingers of 200 um cost about 9 s per cycle.
@@ -89,8 +117,9 @@ built names the later work that covers it.
        stripes to a leaf. The reference bridge has 36 devices.
      - ``doc/budget.md``, measured on the extracted bridge and on the
        extracted ``ccbridge`` of the ``maxdelay`` decks (99 controller
-       devices and 36 in the bridge, 2.1 s per cycle at the bench's print
-       step of T/200).
+       devices and 36 in the bridge, 3.7 s to 4.0 s per cycle over 12
+       cycles with Gear at the benches' print step of T/200), and the wall
+       time of the whole sign-off run (section 5 there).
    * - 8
      - The kit's DRC deck refuses Magic's npn13G2 and rppd.
      - The pump's bias resistor and the sensor fail DRC on the first build.
@@ -418,7 +447,10 @@ closed-loop benches must keep.
        off (``doc/controller.md`` section 1).
      - The scheme sweep of ``doc/controller.md`` section 4: at ss_hot and
        2.5 V every coupling turns on at -17.8 % to -19.7 %, where the
-       trial read 74 %. The closed-loop zvs rows, which follow.
+       trial read 74 %. On the extracted ``ccbridge`` the zvs_2v5 row reads
+       -10.9 % and 1.9 % at ss_hot, 2.5 V, k 0.05 and 0.12 (section 8); what
+       still fails there and at ff_cold is the limit cycle of finding 25,
+       not a dead zone.
    * - 13
      - A second spec was judged with the first spec's design: after
        ``make SPEC=A``, ``make SPEC=B`` reported nothing to do.
@@ -473,8 +505,10 @@ closed-loop benches must keep.
      - ``benches/study/ctrl/loop_nolock.tab``: no lock within 60 cycles
        and turn-on at 101 % to 124 % at ss_hot (both supplies) and tt
        2.5 V; at tt 3.3 V lock after 48 and 41 cycles at k 0.05 and 0.12
-       instead of 27 and 24. The fault entry is aimed at zvs_reset at ss_hot and 3.3 V when
-       the start bench exists.
+       instead of 27 and 24. The planted fault ``lock_flipflop`` is aimed
+       by swadt's own timing model (``doc/controller.md`` section 8) at
+       zvs_reset at tt, 3.3 V, k 0.12 through the project row
+       ``zvs_reset_tt``; its outcome is in section 8.
    * - 19
      - The trial loop's lock voltage left the pump's range at 2.5 V.
      - A VCDL whose starving current follows the supply through an rppd
@@ -485,13 +519,49 @@ closed-loop benches must keep.
        51 mV (``doc/controller.md`` sections 3 and 5).
      - ``benches/study/ctrl/loop.tab`` (24 points) and
        ``benches/study/ctrl/predict.tab``; the start and settle rows at
-       ss_hot 2.5 V, which follow.
+       ss_hot 2.5 V of the sign-off run (section 8): ``settle`` holds ZVS
+       at k 0.05, 0.12 and 0.3 there, and ``start`` at k 0.05 (the stretch
+       row lock_2v5) turns on at 7.5 % over its last cycles but sees no
+       lock 10 cycles before its window ends.
    * - 23
      - The benches' print step capped ngspice's internal step.
      - ``bridge_open`` uses T/1000, the coarsest step of the comparison in
        ``doc/budget.md`` whose figures stay within 0.1 point (efficiency,
        shoot-through) and 1 point (vds_on_pct) of T/2000 at every point.
-     - ``benches/study/step_check.sh`` and its table in ``doc/budget.md``.
+       ``maxdelay``, ``start``, ``settle`` and ``loopstep`` use T/200 with
+       Gear integration.
+     - ``benches/study/step_check.sh``, ``benches/study/maxdelay_step.sh``
+       and ``benches/study/loop_step.sh`` with their tables in
+       ``doc/budget.md`` section 4.
+   * - 24
+     - The drawn controller shared its ground with the gate buffers. Each
+       NMOS gate edge lifted the controller's VSS by up to 0.35 V through
+       about 73 ohm of single-cut via stacks and a 0.6 um metal5 run, the
+       VCDL fired early, and at a fixed VCTRL of 1.45 V to 1.6 V NT1's fall
+       moved by up to 13 ns from one cycle to the next. The settle bench
+       read 96 % at tt, 3.3 V, k = 0.12.
+     - The VSS rail is cut at the supply gap, the controller's rail leaves
+       on its own metal2 strap and ground run, and both ground runs are
+       3 um wide with via arrays. The shared resistance from the buffers to
+       the controller's VCDL fell to 11.5 ohm and the bounce to 0.12 V; at
+       fixed VCTRL NT1's fall repeats within 0.1 ns and moves 55 ns/V to
+       68 ns/V against 76 ns/V characterised.
+     - DRC and LVS of ``ccbridge`` in sign-off; the settle rows of the
+       sign-off run (section 8).
+   * - 25
+     - The sense inverter's slow rise let the loop lock past the ZVS window
+       at low coupling and 2.5 V. With a 4 um PMOS the compensation delay
+       was 4.3 ns at tt, 2.5 V, and at k = 0.05 the drain had started to
+       return when NT2 turned on. The detector then gives a DN of the whole
+       compensation delay whenever the drain is late, against UPs that
+       follow the error, so the loop dithers with a partly hard turn-on
+       every third or fourth cycle.
+     - The sense PMOS is 3 um long, 2.3 ns to 4.3 ns over the corners
+       (``char/logic.tab``), which the VCDL's range still covers at
+       ss_hot 2.5 V (2 um fell 0.49 ns short there). The dither itself
+       stays: its size is I_cp t_cp K_VCDL / C_F, largest at ff_cold.
+     - The zvs, zvs_2v5 and zvs_reset rows of the sign-off run, with the
+       points that still fail in ``signoff/pending`` (section 8).
 
 7 Tank preset against long extracted runs
 =========================================
@@ -551,3 +621,216 @@ ideal-switch bridge in ngspice the preset agrees within 0.1 % and 0.01
 degrees (``tests/preset.test``), so the offset is the model's and not the
 harmonic sum's. The bench reads cycles 8 to 12, by when the slower tank mode
 has decayed about twofold at k_min.
+
+8 Closed loop after extraction
+==============================
+
+The sign-off run of 2026-12-20 (``signoff run signoff/txstage.toml``) ran
+the closed-loop benches on the extracted ``ccbridge`` at every corner. Lock
+counts the cycles from the release of RSTN in the 60-cycle ``start`` run,
+and an empty entry of the column is a point where ``start`` does not run;
+``none`` is no lock seen 10 cycles before the window ends. zvs_reset is the
+drain at turn-on of ``start``'s last five cycles. zvs is ``settle``'s,
+the rows zvs and zvs_2v5 at k 0.05, 0.12 and 0.3 and the project rows
+zvs_least and zvs_2v5_least at k 0.09. Efficiency, shoot-through and
+controller current come from ``settle``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 14 14 14 12
+
+   * - Point
+     - Lock
+     - zvs_reset
+     - zvs
+     - Efficiency
+     - Shoot-through
+     - Controller
+   * - tt, 2.5 V, k 0.05
+     - 34
+     -
+     - -18.3 %
+     - 89.8 %
+     - -0.011 %
+     - 110 uA
+   * - tt, 2.5 V, k 0.09
+     -
+     -
+     - -9.3 %
+     -
+     -
+     -
+   * - tt, 2.5 V, k 0.12
+     -
+     -
+     - -17.0 %
+     - 93.9 %
+     - -0.025 %
+     - 111 uA
+   * - tt, 2.5 V, k 0.3
+     -
+     -
+     - -19.6 %
+     - 92.9 %
+     - -0.082 %
+     - 111 uA
+   * - tt, 3.3 V, k 0.05
+     - 43
+     - -15.9 %
+     - -15.8 %
+     - 91.0 %
+     - -0.010 %
+     - 173 uA
+   * - tt, 3.3 V, k 0.09
+     -
+     -
+     - 5.6 %
+     -
+     -
+     -
+   * - tt, 3.3 V, k 0.12
+     - 24
+     - -14.8 %
+     - -14.4 %
+     - 94.3 %
+     - -0.019 %
+     - 174 uA
+   * - tt, 3.3 V, k 0.3
+     - 18
+     - -15.7 %
+     - -15.8 %
+     - 92.8 %
+     - -0.064 %
+     - 174 uA
+   * - ss_hot, 2.5 V, k 0.05
+     - none
+     -
+     - -10.9 %
+     - 87.0 %
+     - -0.007 %
+     - 99 uA
+   * - ss_hot, 2.5 V, k 0.09
+     -
+     -
+     - 15.4 %
+     -
+     -
+     -
+   * - ss_hot, 2.5 V, k 0.12
+     -
+     -
+     - 1.9 %
+     - 92.8 %
+     - -0.012 %
+     - 99 uA
+   * - ss_hot, 2.5 V, k 0.3
+     -
+     -
+     - -16.9 %
+     - 92.6 %
+     - -0.073 %
+     - 99 uA
+   * - ss_hot, 3.3 V, k 0.05
+     - 36
+     - -13.2 %
+     - -14.3 %
+     - 88.2 %
+     - -0.004 %
+     - 153 uA
+   * - ss_hot, 3.3 V, k 0.09
+     -
+     -
+     - -10.3 %
+     -
+     -
+     -
+   * - ss_hot, 3.3 V, k 0.12
+     - 32
+     - -11.5 %
+     - -11.2 %
+     - 93.2 %
+     - -0.017 %
+     - 154 uA
+   * - ss_hot, 3.3 V, k 0.3
+     - 22
+     - -14.0 %
+     - -13.9 %
+     - 92.6 %
+     - -0.058 %
+     - 154 uA
+   * - ff_cold, 2.5 V, k 0.05
+     - none
+     -
+     - 78.1 %
+     - 91.3 %
+     - 0.006 %
+     - 127 uA
+   * - ff_cold, 2.5 V, k 0.09
+     -
+     -
+     - 51.3 %
+     -
+     -
+     -
+   * - ff_cold, 2.5 V, k 0.12
+     -
+     -
+     - 36.3 %
+     - 94.5 %
+     - -0.007 %
+     - 127 uA
+   * - ff_cold, 2.5 V, k 0.3
+     -
+     -
+     - -10.9 %
+     - 92.9 %
+     - -0.080 %
+     - 127 uA
+   * - ff_cold, 3.3 V, k 0.05
+     - none
+     - 98.0 %
+     - 96.0 %
+     - 92.2 %
+     - 0.013 %
+     - 201 uA
+   * - ff_cold, 3.3 V, k 0.09
+     -
+     -
+     - 77.8 %
+     -
+     -
+     -
+   * - ff_cold, 3.3 V, k 0.12
+     - none
+     - 61.4 %
+     - 58.5 %
+     - 94.8 %
+     - 0.005 %
+     - 201 uA
+   * - ff_cold, 3.3 V, k 0.3
+     - 15
+     - 5.8 %
+     - 0.9 %
+     - 92.7 %
+     - -0.053 %
+     - 202 uA
+
+Efficiency, shoot-through and controller current meet their limits at every
+point, with the least efficiency 87.0 % at ss_hot, 2.5 V, k 0.05 and the
+largest controller current 202 uA at ff_cold, 3.3 V. ZVS holds at tt and
+ss_hot at 3.3 V, and at tt at 2.5 V. It fails at ff_cold at k 0.05 to 0.12
+and at ss_hot, 2.5 V, k 0.09, where the limit cycle of finding 25 turns on
+at up to 98 % in one cycle of every few. These rows stand in
+``signoff/pending`` with their figures. ``loopstep`` reads f_u = 1881 kHz
+at tt, 3.3 V, k 0.12, so g is about 0.8 near lock against the 0.41 of the
+sizing, and ``start`` locks there after 24 cycles against 25 predicted.
+
+The planted faults of this issue gave the following. ``pump_output_open``
+fails LVS and ``vcdl_spacing`` fails DRC. ``vcdl_stage_dropped`` reads
+99.7 % at ff_cold, 2.5 V, k 0.3 against -10.9 % clean and is caught.
+``pmos_halved`` reads 81.8 % against 87.0 % clean, above the 80 % limit,
+and is listed as a miss. ``lock_flipflop`` reads -14.5 % at tt, 3.3 V, k 0.12
+against -14.8 % clean and is a miss: the loop locks after 49 cycles against
+24, later than the start bench can print, but turns on softly once locked.
+swadt's timing model had predicted no lock there, so it overrates the DN
+that the missing flip-flop lets through.

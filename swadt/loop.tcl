@@ -381,10 +381,12 @@ proc swadt::loop::filter {k_vcdl i_cp fu_ratio frequency} {
 # cycle VCTRL gains I_cp UP / C_F with UP the lesser of that and the timing
 # error, and lock is the first cycle whose error lies within the ZVS margin
 # left past the lock point, t_late - t_swing - t_cp. Returns the cycles from
-# the release of RSTN.
+# the release of RSTN. Without the lock flip-flop, each cycle in which the
+# drain returns before NT2 rises also ends in a DN of width dn, once NT2
+# pulls TX2 down again.
 
-proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {limit 1000}} {
-    foreach name {period lock_delay i_cp cf t_cp margin} {
+proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {dn 0.0} {limit 1000}} {
+    foreach name {period lock_delay i_cp cf t_cp margin dn} {
         set value [set $name]
         if {![string is double -strict $value]} {
             error "lock_time: $name is not a number ($value)"
@@ -405,7 +407,12 @@ proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {limit 
             error [format "lock_time: the UP window closes at VCTRL %.3f V, %.2f ns short of lock" \
                 $vctrl [expr {$error * 1e9}]]
         }
-        set vctrl [expr {$vctrl + $i_cp * min($error, $window) / $cf}]
+        set pulse [expr {$error > $window ? $window - $dn : $error}]
+        if {$pulse <= 0} {
+            error [format "lock_time: VCTRL stalls at %.3f V, %.2f ns short of lock" \
+                $vctrl [expr {$error * 1e9}]]
+        }
+        set vctrl [expr {$vctrl + $i_cp * $pulse / $cf}]
     }
     error "lock_time: no lock within $limit cycles"
 }

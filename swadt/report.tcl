@@ -190,7 +190,19 @@ proc swadt::report::text {sizing spec_file table} {
             [format "%.3f V" $vctrl] [format "%.3f to %.3f V" $bottom $top] \
             [format "%.3f V" $margin_low] [format "%.3f V" $margin_high]]
     }
-    lappend parts [table {Corner Supply k Half "lock delay" VCTRL "pump range" "to bottom" "to top"} $rows]
+    lappend parts [table {Corner Supply k Half "lock delay" VCTRL "pump range" "to bottom" "to top"} $rows] ""
+
+    lappend parts "## Planted circuit faults" ""
+    lappend parts "Each circuit fault is aimed at the row and point below, chosen from swadt's\
+        own predictions. The lock flip-flop's figure is the lock cycle from reset, and\
+        never means that the timing model does not lock." ""
+    set rows {}
+    foreach entry [dict get $sizing fault_predict] {
+        dict with entry {}
+        lappend rows [list $fault $row $corner "$vdd V" $k $figure [swadt::figure $clean] \
+            [swadt::figure $faulted] $limit]
+    }
+    lappend parts [table {Fault Row Corner Supply k Figure Clean Faulted Limit} $rows]
     join $parts \n
 }
 

@@ -4,6 +4,11 @@
 
 namespace eval swadt::sizing {}
 
+# X_D is sized to the charge margin with this share to spare, so that the
+# bench values written to nine digits and the tank check's own .ac, which
+# ngspice prints to six, still read the margin at the least point.
+set swadt::sizing::spare 1e-3
+
 # ----------------------------------------------------------------------------
 # Finger split of one switch
 # ----------------------------------------------------------------------------
@@ -184,8 +189,9 @@ proc swadt::sizing::loss {spec table tank zeq pmos_um nmos_um x_d} {
 # width lies outside the charge table.
 
 proc swadt::sizing::candidate {spec table charge base nmos_um count finger} {
+    variable spare
     set omega  [dict get $base omega]
-    set margin [dict get $spec charge_margin]
+    set margin [expr {[dict get $spec charge_margin] * (1 + $spare)}]
     set width  [expr {$count * $finger}]
     if {[swadt::chartable::bracket [dict get $charge shares] [expr {$width / double($width + $nmos_um)}]] eq ""} {
         return {}

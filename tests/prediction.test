@@ -141,7 +141,7 @@ test prediction-3.7 {values without the header} -body {
 
 test prediction-3.8 {a missing row at the point} -body {
     prediction_run [prediction_case prediction_sizing.tcl] [prediction_case prediction_missing_row.csv]
-} -match glob -result {1 {prediction: FAIL (*: no row loop_bandwidth at tt k=0.12 vdd=3.3)}}
+} -match glob -result {1 {prediction: FAIL (*: no row loop_bandwidth at tt k=0.12 vdd=3.3; *loopstep/tt_k_0.12_vdd_3.3/run.log: cannot open bench log:*)}}
 
 test prediction-3.9 {a row repeated at the point} -body {
     prediction_run [prediction_case prediction_sizing.tcl] [prediction_case prediction_duplicate.csv]
@@ -207,5 +207,50 @@ test prediction-4.4 {a missing values file exits 1} -body {
 test prediction-4.5 {no arguments exits 1} -body {
     prediction_run
 } -result {1 {prediction: FAIL (two arguments expected)}}
+
+# ----------------------------------------------------------------------------
+# Figures left out of values.csv
+# ----------------------------------------------------------------------------
+# A row with a point that gave no value is missing from values.csv, so the
+# figure comes from the bench's log of the point beside it.
+
+proc prediction_spec {log} {
+    set folder [makeDirectory prediction_spec]
+    set channel [open [file join $folder values.csv] w]
+    puts $channel "row,where,value,unit,netlist\nloop_bandwidth,tt k=0.12 vdd=3.3,500,kHz,layout"
+    close $channel
+    file mkdir [file join $folder start tt_k_0.12_vdd_3.3]
+    set channel [open [file join $folder start tt_k_0.12_vdd_3.3 run.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    file join $folder values.csv
+}
+
+test prediction-5.1 {lock read from the start log of the point} -body {
+    prediction_run [prediction_case prediction_sizing.tcl] \
+        [prediction_spec "vds_on_pct = -1.4e+01\nlock_cycles = 2.5000000000e+01\n"]
+} -cleanup {
+    removeDirectory prediction_spec
+} -result {0 {prediction: PASS}}
+
+test prediction-5.2 {a start log without lock_cycles} -body {
+    prediction_run [prediction_case prediction_sizing.tcl] \
+        [prediction_spec "vds_on_pct = -1.4e+01\nlock: no lock within the window\n"]
+} -cleanup {
+    removeDirectory prediction_spec
+} -match glob -result {1 {prediction: FAIL (*: no row lock at tt k=0.12 vdd=3.3; *run.log: 0 lines 'lock_cycles = number' where one is needed)}}
+
+test prediction-5.3 {a start log with lock_cycles twice} -body {
+    prediction_run [prediction_case prediction_sizing.tcl] \
+        [prediction_spec "lock_cycles = 25\nlock_cycles = 26\n"]
+} -cleanup {
+    removeDirectory prediction_spec
+} -match glob -result {1 {prediction: FAIL (*run.log: 2 lines 'lock_cycles = number' where one is needed)}}
+
+test prediction-5.4 {a garbled lock count in the start log} -body {
+    prediction_run [prediction_case prediction_sizing.tcl] [prediction_spec "lock_cycles = abc\n"]
+} -cleanup {
+    removeDirectory prediction_spec
+} -match glob -result {1 {prediction: FAIL (*run.log: lock_cycles is not a number above zero (abc))}}
 
 cleanupTests

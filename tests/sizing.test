@@ -123,11 +123,14 @@ proc hand_ratio {sizing k corner vdd {scale 1.0}} {
     expr {2 * $ipk * sin($phi) ** 2 / $::omega / $need}
 }
 
+# X_D meets the margin of 2 with swadt's spare of 0.1 % on top.
+set target [expr {2 * (1 + $swadt::sizing::spare)}]
+
 test sizing-2.1 {X_D meets twice the hand Q_need where it binds} -body {
     set k      [dict get $hand x_d_k]
     set corner [dict get $hand x_d_corner]
     set vdd    [dict get $hand x_d_vdd]
-    list [near [hand_ratio $hand $k $corner $vdd] 2 1e-6] \
+    list [near [hand_ratio $hand $k $corner $vdd] $target 1e-6] \
         [expr {$k == [dict get $hand least_k] && $corner eq [dict get $hand least_corner]
                && $vdd == [dict get $hand least_vdd]}]
 } -result {ok 1}
@@ -135,7 +138,7 @@ test sizing-2.1 {X_D meets twice the hand Q_need where it binds} -body {
 test sizing-2.2 {X_D is the least that meets the charge} -body {
     set less $hand
     dict set less x_d [expr {0.999 * [dict get $hand x_d]}]
-    expr {[hand_ratio $less [dict get $hand x_d_k] [dict get $hand x_d_corner] [dict get $hand x_d_vdd]] < 2}
+    expr {[hand_ratio $less [dict get $hand x_d_k] [dict get $hand x_d_corner] [dict get $hand x_d_vdd]] < $target}
 } -result 1
 
 test sizing-2.3 {Im(Z_EQ) at k_min grows by exactly X_D} -body {
@@ -187,14 +190,14 @@ test sizing-3.3 {ss_hot at 2.5 V binds X_D} -body {
     set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] \
         [swadt::chartable::read_charge [case qtrans_ss_worst.tab]] $leaves]
     list [dict get $sizing x_d_corner] [dict get $sizing x_d_vdd] \
-        [near [hand_ratio $sizing [dict get $sizing x_d_k] ss_hot 2.5 1.3] 2 1e-6]
+        [near [hand_ratio $sizing [dict get $sizing x_d_k] ss_hot 2.5 1.3] $target 1e-6]
 } -result {ss_hot 2.5 ok}
 
 test sizing-3.4 {ff_cold at 3.3 V binds X_D} -body {
     set sizing [swadt::sizing::run $spec [swadt::chartable::read [case tab_hand.tab]] \
         [swadt::chartable::read_charge [case qtrans_ff_worst.tab]] $leaves]
     list [dict get $sizing x_d_corner] [dict get $sizing x_d_vdd] \
-        [near [hand_ratio $sizing [dict get $sizing x_d_k] ff_cold 3.3 1.6] 2 1e-6]
+        [near [hand_ratio $sizing [dict get $sizing x_d_k] ff_cold 3.3 1.6] $target 1e-6]
 } -result {ff_cold 3.3 ok}
 
 # ----------------------------------------------------------------------------
@@ -393,7 +396,7 @@ test sizing-8.4 {the report of the hand sizing carries the flag and its tables} 
     close $channel
     list [regexp {\*\*Flag:\*\* PMOS sits on its finger budget} $text] \
         [regexp -all -line {^## } $text] [regexp {\| 0\.05 \| } $text]
-} -result {1 5 1}
+} -result {1 6 1}
 
 file delete -force $scratch
 cleanupTests

@@ -26,10 +26,10 @@ decks() {  # decks BENCH CORNER VDD K STEPS...
     done
     cp "build/signoff/txstage.sim.$bench/spice/.spiceinit" "$study/"
 }
-decks settle   tt      3.3 0.12 200 1000 2000
-decks settle   ss_hot  2.5 0.05 200 1000 2000
-decks settle   ff_cold 3.3 0.3  200 1000 2000
-decks loopstep tt      3.3 0.12 200 1000 2000
+# A start run at T/2000 would take about 60 core-minutes, so the start
+# bench is compared with T/1000.
+decks settle   tt      3.3 0.12 200 2000
+decks loopstep tt      3.3 0.12 200 2000
 decks start    tt      3.3 0.12 200 1000
 
 # one ngspice thread a run, the longest first

@@ -24,18 +24,20 @@ The cost per simulated cycle was measured on the `bridge_open` deck that `signof
 | MOS devices | 135, of which 99 in the controller (53 NMOS, 46 PMOS, gate buffers included) and 36 in the bridge |
 | rppd segments | 29, the serpentines of the pump bias and of the two VCDL stages (5 resistors in the schematic) |
 | cap_cmim | 18, the 16 units of C_F and the two VCDL stage capacitors |
-| wiring resistors | 10061, of them 7886 on VSS |
+| wiring resistors | 8054, of them 5908 on VSS (10061 and 7886 before the controller's own ground run) |
 | wiring capacitors | 1918 |
 
-The controller holds 99 MOS devices against the 100 of the plan. The cost per cycle was measured on the `maxdelay` deck at tt, 3.3 V, k = 0.12, which `benches/study/maxdelay_step.sh` copies from `signoff sim` and reruns with ngspice on one thread with KLU. Each deck runs 6 cycles from `uic`, so the figure includes the first step. Run alone, three times in a row, the runs took the following.
+The controller holds 99 MOS devices against the 100 of the plan. The cost per cycle was measured on the `maxdelay` deck at tt, 3.3 V, k = 0.12, which `benches/study/cost_check.sh` copies from `signoff sim` and reruns with ngspice on one thread with KLU, one run at a time, in three rounds with the `bridge_open` deck of section 1 as the reference. The deck runs from `uic` with Gear integration at the bench's print step of T/200 (section 4). The table gives the transient analysis time of each round (`benches/study/cost_check.tab`, run with up to four other runs of the project on the machine).
 
-| Print step | Seconds for 6 cycles | Seconds per cycle |
+| Deck | Seconds, rounds 1 to 3 | Seconds per cycle |
 |---|---|---|
-| T/200 (as the bench runs) | 11.6, 12.3, 13.7 | 2.05 |
-| T/400 | 18.4, 19.9, 20.3 | 3.3 |
-| T/1000 | 34.7, 36.5, 37.5 | 6.1 |
+| `bridge_open` reference, 12 cycles at T/1000 | 15.6, 21.9, 15.2 | 1.3 to 1.8 |
+| `maxdelay`, Gear, 6 cycles | 16.4, 21.4, 16.0 | 2.7 to 3.6 |
+| `maxdelay`, Gear, 12 cycles | 48.5, 44.7, 46.8 | 3.7 to 4.0 |
+| `maxdelay`, trapezoidal, 6 cycles | 12.0, 12.4, 15.4 | 2.0 to 2.6 |
+| `maxdelay`, trapezoidal, 12 cycles | 39.5, 25.2, 32.4 | 2.1 to 3.3 |
 
-At the bench's step the extracted `ccbridge` costs 2.05 s per cycle, inside the 3.5 s target of the plan. On this machine the same deck at T/1000 also took 104 s in an earlier run with one other deck beside it, three times the figure above, so each time in this document is good to within that spread.
+The reference ran in 15.2 s to 21.9 s against 15.0 s when section 1 was written, so the machine ran at up to 1.5 times its earlier time during round 2. Gear takes 410 time points a cycle against 305 for the trapezoidal rule, and cycles 7 to 12 cost more than the first six with the same count of points. As the benches run, the extracted `ccbridge` costs 3.7 s to 4.0 s per cycle over 12 cycles, against the 3.5 s target of the plan and at the 4 s of the controller issue. The trapezoidal rule would cost about 2.7 s, but it stopped on a timestep too small at ff_cold 2.5 V (section 4). In runs by hand of the same decks, a trapezoidal rule with `xmu` of 0.3 ran that point but stopped the same way over 12 cycles at tt, and Gear with `maxord` of 3 took the same 4916 points, so the benches keep Gear at its defaults. The rounds were run before the controller got its own ground run (design review, section 6, finding 24), which took the wiring resistors from 10061 to 8054 and those of VSS from 7886 to 5908.
 
 Most of each solver iteration goes into the wiring resistors, not the devices. At T/1000 over 3 cycles the iteration count stayed at about 8000 for each of the following variants of the netlist, run three at a time in that slow period.
 
@@ -82,28 +84,35 @@ In ngspice the print step of `.tran` also caps the internal step. `benches/study
 
 The runs behind the table are in `benches/study/step_check.tab`. On the sizing before the repair, whose drains were not at ground at k 0.05, vds_on_pct moved by more than 1 point at T/500 and coarser. On the repaired sizing every step down to T/200 stays within the bounds. The bench uses T/1000, the coarsest step that stays within 0.1 point of efficiency and shoot-through and 1 point of vds_on_pct on both, because a faulted or mistuned bridge that switches hard must still be read right.
 
-The `maxdelay` bench reads only the gate edges, so it was checked on its own (`benches/study/maxdelay_step.sh`, table in `benches/study/maxdelay_step.tab`). At tt 3.3 V, ss_hot 2.5 V and ff_cold 3.3 V, k = 0.12, its duty at T/200 lies within 0.0004 of T/2000 (0.48261 against 0.48282 at tt, 0.46707 against 0.46745 at ss_hot, 0.48574 against 0.48610 at ff_cold), against a margin of at least 0.014 to the limit of 0.5 at these points. It runs at T/200.
+The `maxdelay` bench reads only the gate edges, so it was checked on its own (`benches/study/maxdelay_step.sh`, table in `benches/study/maxdelay_step.tab`). With the trapezoidal rule the run at ff_cold, 2.5 V stopped on a timestep too small at a node of the extracted VSS network, so the bench and the closed-loop benches integrate with Gear. With Gear, at tt 3.3 V, ss_hot 2.5 V and ff_cold 2.5 V and 3.3 V, k = 0.12, the duty at T/200 lies within 0.00006 of T/2000 (0.48272 against 0.48276 at tt, 0.46743 against 0.46744 at ss_hot 2.5 V, 0.48041 against 0.48035 and 0.48606 against 0.48603 at ff_cold), against a margin of at least 0.014 to the limit of 0.5. It runs at T/200.
+
+The closed-loop benches run at T/200 with Gear as well. `benches/study/loop_step.sh` compared them once at tt, 3.3 V, k = 0.12 with T/2000 (T/1000 for the 60-cycle `start`), with the following result.
+
+| Bench | Figure | T/200 | Fine step |
+|---|---|---|---|
+| settle | vds_on_pct | -14.43 % | -14.40 % |
+| settle | efficiency_pct | 94.326 % | 94.331 % |
+| settle | shoot_pct | -0.0193 % | -0.0194 % |
+| settle | controller_ua | 173.53 uA | 173.43 uA |
+| loopstep | fu_khz | 1898 kHz | 1991 kHz |
+| start | lock_cycles, vds_on_pct | 24, -14.77 % | 24, -14.75 % |
+
+Every figure of `settle` stays within 0.1 point of T/2000, and `start` locks in the same cycle at T/1000 with its drain 0.02 point apart. f_u moves by 5 %, within the 30 % of the prediction check, because the loop near lock dithers (design review, section 6, finding 25) and the two changes that give 1 - g are read in a limit cycle that the step size shifts.
 
 ## 5 Runs in CI
 
-`bridge_open` runs at 18 points: tt, ss_hot and ff_cold, 2.5 V and 3.3 V, and k 0.05, 0.09 (the least Q_max / Q_need) and 0.12, each 12 cycles from the tank preset. At 1.25 s per cycle alone that is 4.5 core-minutes.
+`bridge_open` runs at 18 points: tt, ss_hot and ff_cold, 2.5 V and 3.3 V, and k 0.05, 0.09 (the least Q_max / Q_need) and 0.12, each 12 cycles from the tank preset. At 1.25 s per cycle alone that is 4.5 core-minutes. `maxdelay` runs at 6 points of 6 cycles.
 
-`maxdelay` runs at 6 points, each 6 cycles: 36 cycles at 2.05 s, about 1.2 core-minutes beside one extraction of `ccbridge`.
+The closed-loop benches share their runs between rows: `start` runs 12 points of 60 cycles (lock and zvs_reset at 3.3 V and three couplings, lock_2v5 at 2.5 V and k 0.05), `settle` 24 points of 20 cycles (both supplies at k 0.05, 0.09, 0.12 and 0.3) and `loopstep` one point of 16 cycles. The planted faults add one rebuild, extraction and run each. The whole run of `signoff run signoff/txstage.toml` on 8 cores on 2026-12-20 took the following, with the six runs of `benches/study/loop_step.sh` beside it for 50 of its minutes.
 
-The table of the plan's section 7 is recomputed below from the measured 2.05 s per cycle, in place of the 4 s that it assumed. It holds only if the closed-loop benches also run at T/200, which each must show with its own step check, and at T/400 (3.3 s per cycle) the closed-loop rows come to about 80 core-minutes.
+| Part | Wall time |
+|---|---|
+| DRC, LVS and extraction of both cells | about 1 minute |
+| spec rows, every bench and point | 45 minutes |
+| faults, five entries | 15 minutes |
+| whole run | 59 minutes |
 
-| Work | Runs | Cycles | Core-minutes |
-|---|---|---|---|
-| start (lock, zvs_reset, lock_2v5) | 12 | 60 | 25 |
-| settle (zvs, zvs_2v5, shoot_through, efficiency, controller_current) | 18 | 20 | 12 |
-| mismatch | 30 | 12 | 12 |
-| loopstep and maxdelay | 7 | | 2 |
-| bridge_open (18 points) | 18 | 12 | 5 |
-| DRC, LVS and extraction | | | 10 |
-| faults, one point each, with rebuild and extraction | 6 | | 20 |
-| total | | | about 86 |
-
-On 8 cores this is about 11 minutes, and on 2 cores about 43 minutes.
+The closed-loop runs cost more per cycle than the `maxdelay` deck of section 2, because of their charge tolerance of 1e-16 C (`benches/closed_loop.inc`). Without it `settle` stopped on a timestep too small at ff_cold, 3.3 V, k 0.3, and with it a 5-cycle run of that deck took about a third longer than one with 1 Gohm of shunt in place of the tighter tolerance.
 
 ## 6 Studies outside CI
 
@@ -112,4 +121,6 @@ On 8 cores this is about 11 minutes, and on 2 cores about 43 minutes.
 | deadtime scan (`benches/study/dead_scan.tcl`), 12 points | 348 | 12 | 28 minutes, 6 of them for three `signoff sim` extractions |
 | preset against runs from rest (`benches/study/preset_check.sh`), 6 points | 6 | 100 | about 8 minutes |
 | print step check, one pass of 5 steps | 60 | 12 | about 15 minutes |
-| maxdelay print step (`benches/study/maxdelay_step.sh`), 3 points | 12 | 6 | about 9 minutes, 6 of them for three `signoff sim` extractions |
+| maxdelay print step (`benches/study/maxdelay_step.sh`), 4 points | 16 | 6 | about 12 minutes, 8 of them for four `signoff sim` extractions |
+| cost per cycle (`benches/study/cost_check.sh`), 3 rounds | 15 | 6 to 12 | about 10 minutes, one run at a time |
+| closed-loop print step (`benches/study/loop_step.sh`), 3 benches at one point | 6 | 16 to 60 | about 50 minutes, beside a whole sign-off run |

@@ -94,8 +94,16 @@ The timing model of `benches/study/ctrl/predict.tcl` predicts the lock voltage o
 
 ## 6 Lock flip-flop
 
-`benches/study/ctrl/nolock.sh` ties the lock node low, so DN runs after every missed edge, and starts the loop from reset. Without it the loop did not lock within 60 cycles at ss_hot (2.5 V and 3.3 V) and at tt 2.5 V, at k 0.05 and 0.12, and locked after 48 and 41 cycles at tt 3.3 V, k 0.05 and 0.12, against 27 and 24 with it (`benches/study/ctrl/loop_nolock.tab`). At ss_hot and 3.3 V, k 0.12, VCTRL1 reached 1.107 V by cycle 60 against a lock at 1.327 V, and the NMOS turned on at 101 % to 118 % of VDD throughout. The timing model explains this, though no waveform was read to confirm it. While the deadtime is oversized, the tank current reverses, TX2 rises again and a falls. At NT2's rise MN2 pulls TX2 down, and DN then runs until a rises a compensation delay later, 4.1 ns at ss_hot and 3.3 V. That DN offsets most of the UP that the first fall gave, so VCTRL creeps instead of slewing. The fault is therefore aimed at zvs_reset and lock at ss_hot and 3.3 V, where the sweep shows it caught within the start bench's window. This does not show a runaway: the loop without the flip-flop still drifts the right way, and a longer window may see it lock.
+`benches/study/ctrl/nolock.sh` ties the lock node low, so DN runs after every missed edge, and starts the loop from reset. Without it the loop did not lock within 60 cycles at ss_hot (2.5 V and 3.3 V) and at tt 2.5 V, at k 0.05 and 0.12, and locked after 48 and 41 cycles at tt 3.3 V, k 0.05 and 0.12, against 27 and 24 with it (`benches/study/ctrl/loop_nolock.tab`). At ss_hot and 3.3 V, k 0.12, VCTRL1 reached 1.107 V by cycle 60 against a lock at 1.327 V, and the NMOS turned on at 101 % to 118 % of VDD throughout. The timing model explains this, though no waveform was read to confirm it. While the deadtime is oversized, the tank current reverses, TX2 rises again and a falls. At NT2's rise MN2 pulls TX2 down, and DN then runs until a rises a compensation delay later, 4.1 ns at ss_hot and 3.3 V. That DN offsets most of the UP that the first fall gave, so VCTRL creeps instead of slewing. The study therefore pointed at zvs_reset at ss_hot and 3.3 V. This does not show a runaway: the loop without the flip-flop still drifts the right way, and a longer window may see it lock. The planted fault is aimed by swadt's own timing model instead (section 8).
 
 ## 7 Simulation cost
 
 One run at tt, 3.3 V and k 0.12, alone on the machine, took 249 s for 60 cycles with a print step of T/1000, 4.15 s per cycle, and 203 s with T/400, 3.38 s per cycle. Both include the start-up and the per-cycle measures of the control section. At T/400 the lock cycle and efficiency were the same and vds_on_pct 0.5 point higher (-18.50 % against -19.02 %). The schematic controller with the extracted bridge has 133 MOS devices. The 3.5 s budget of the plan is met at T/400 and missed by 0.65 s at T/1000. The drawn controller adds its own wiring to this.
+
+## 8 The drawn controller in the loop
+
+The drawn controller differs from the study's in two ways that the loop showed after extraction, both recorded in the design review (section 6, findings 24 and 25). Its ground first shared about 73 ohm of via stacks with the gate buffers, so every gate edge lifted it by up to 0.35 V and the VCDL fired early. It now leaves on its own ground run. Its sense inverter's PMOS is 3 um long instead of 4 um, so that the loop places turn-on earlier in the ZVS window at low coupling.
+
+swadt predicts the lock time from reset with the model of `swadt::loop::lock_time`. While the deadtime is oversized, the drains follow the tank current once NT1 is off, and TX2 returns high about a quarter period after the middle of NT1's on-time. UP therefore lasts at most T/4 - delay/2 - t_cp, and VCTRL climbs at I_cp times that over C_F until the timing error falls below the window, after which it follows the error with g. At tt, 3.3 V and k = 0.12 the model gives 25 cycles. The start bench on the extracted `ccbridge` reads VCTRL1 climbing 0.08 V to 0.09 V a cycle from cycle 3, with UP pulses of 12 ns to 14 ns ended by TX2's return, and an extra UP of about 2.6 ns at each clock rise while TX2 is still low. Without the lock flip-flop a DN of t_cp follows every cycle in which the drain returns before NT2 rises, and the model then never locks at tt, 3.3 V, k 0.05 and 0.12, and at ss_hot, 3.3 V, k 0.12.
+
+Near lock the detector is not linear. UP follows the timing error, but once NT2 turns on before the drain is sensed, 'a' rises only t_cp after NT2 pulls the drain down, so DN is about t_cp however small the error. The loop then settles into a limit cycle of a few small UPs and one such DN, with VCTRL swinging by about I_cp t_cp / C_F. The DN cycle turns on while the drain is still above the sense threshold. At tt and ss_hot, 3.3 V, the swing stays inside the ZVS window and every turn-on of the last five cycles reads below -10 %. At ff_cold, where K_VCDL and I_cp are largest, and at some 2.5 V points, it does not, and those rows stand open in `signoff/pending`.
