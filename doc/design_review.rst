@@ -817,15 +817,16 @@ controller current come from ``settle``.
 
 Efficiency, shoot-through and controller current meet their limits at every
 point, with the least efficiency 87.0 % at ss_hot, 2.5 V, k 0.05 and the
-largest controller current 202 uA at ff_cold, 3.3 V. ZVS holds at tt and
-ss_hot at 3.3 V, and at tt at 2.5 V. It fails at ff_cold at k 0.05 to 0.12
-and at ss_hot, 2.5 V, k 0.09, where the limit cycle of finding 25 turns on
-at up to 98 % in one cycle of every few. These rows stand in
+largest controller current 202 uA at ff_cold, 3.3 V. ZVS holds at tt at
+both supplies, at ss_hot everywhere but 2.5 V, k 0.09, and at ff_cold at
+k 0.3. It fails at ff_cold at k 0.05 to 0.12 and at ss_hot, 2.5 V, k 0.09,
+where the limit cycle of finding 25 turns on at up to 98 % in one cycle of
+every few. These rows stand in
 ``signoff/pending`` with their figures. ``loopstep`` reads f_u = 1881 kHz
 at tt, 3.3 V, k 0.12, so g is about 0.8 near lock against the 0.41 of the
 sizing, and ``start`` locks there after 24 cycles against 25 predicted.
 
-The planted faults of this issue gave the following. ``pump_output_open``
+The planted faults gave the following. ``pump_output_open``
 fails LVS and ``vcdl_spacing`` fails DRC. ``vcdl_stage_dropped`` reads
 99.7 % at ff_cold, 2.5 V, k 0.3 against -10.9 % clean and is caught.
 ``pmos_halved`` reads 81.8 % against 87.0 % clean, above the 80 % limit,

@@ -37,9 +37,9 @@ The controller holds 99 MOS devices against the 100 of the plan. The cost per cy
 | `maxdelay`, trapezoidal, 6 cycles | 12.0, 12.4, 15.4 | 2.0 to 2.6 |
 | `maxdelay`, trapezoidal, 12 cycles | 39.5, 25.2, 32.4 | 2.1 to 3.3 |
 
-The reference ran in 15.2 s to 21.9 s against 15.0 s when section 1 was written, so the machine ran at up to 1.5 times its earlier time during round 2. Gear takes 410 time points a cycle against 305 for the trapezoidal rule, and cycles 7 to 12 cost more than the first six with the same count of points. As the benches run, the extracted `ccbridge` costs 3.7 s to 4.0 s per cycle over 12 cycles, against the 3.5 s target of the plan and at the 4 s of the controller issue. The trapezoidal rule would cost about 2.7 s, but it stopped on a timestep too small at ff_cold 2.5 V (section 4). In runs by hand of the same decks, a trapezoidal rule with `xmu` of 0.3 ran that point but stopped the same way over 12 cycles at tt, and Gear with `maxord` of 3 took the same 4916 points, so the benches keep Gear at its defaults. The rounds were run before the controller got its own ground run (design review, section 6, finding 24), which took the wiring resistors from 10061 to 8054 and those of VSS from 7886 to 5908.
+The reference ran in 15.2 s to 21.9 s against 15.0 s when section 1 was written, so the machine ran at up to 1.5 times its earlier time during round 2. Gear takes 410 time points a cycle against 305 for the trapezoidal rule, and cycles 7 to 12 cost more than the first six with the same count of points. As the benches run, the extracted `ccbridge` costs 3.7 s to 4.0 s per cycle over 12 cycles, against the 3.5 s target of the plan and just under 4 s. The trapezoidal rule would cost about 2.7 s, but it stopped on a timestep too small at ff_cold 2.5 V (section 4). In runs by hand of the same decks, a trapezoidal rule with `xmu` of 0.3 ran that point but stopped the same way over 12 cycles at tt, and Gear with `maxord` of 3 took the same 4916 points, so the benches keep Gear at its defaults. The rounds were run before the controller got its own ground run (design review, section 6, finding 24), which took the wiring resistors from 10061 to 8054 and those of VSS from 7886 to 5908.
 
-Most of each solver iteration goes into the wiring resistors, not the devices. At T/1000 over 3 cycles the iteration count stayed at about 8000 for each of the following variants of the netlist, run three at a time in that slow period.
+Most of each solver iteration goes into the wiring resistors, not the devices. At T/1000 over 3 cycles the iteration count stayed at about 8000 for each of the following variants of the netlist, run three at a time while the machine ran slow.
 
 | Netlist | Seconds for 3 cycles |
 |---|---|
@@ -49,7 +49,7 @@ Most of each solver iteration goes into the wiring resistors, not the devices. A
 | every VSS node merged | 24.4 |
 | every wiring resistor merged | 13.0 |
 
-The VSS network of the extracted netlist keeps 213 nodes, 142 of them in the bridge, joined by 7886 resistors, nearly every pair of the bridge's VSS nodes. The bridge alone keeps 69 VSS nodes on 2154 resistors. A layout that joins the controller's ground to the bridge's with fewer retained nodes is the first lever if the closed-loop benches need a finer step. Fewer devices would gain little, since the devices alone cost about a quarter of each iteration.
+The VSS network of the extracted netlist kept 213 nodes, 142 of them in the bridge, joined by 7886 resistors, nearly every pair of the bridge's VSS nodes; with the controller's own ground run it keeps 174 nodes on 5908 resistors. The bridge alone keeps 69 VSS nodes on 2154 resistors. A layout that joins the controller's ground to the bridge's with fewer retained nodes is the first lever if the closed-loop benches need a finer step. Fewer devices would gain little, since the devices alone cost about a quarter of each iteration.
 
 ## 3 What set the bridge's cost
 
@@ -103,14 +103,17 @@ Every figure of `settle` stays within 0.1 point of T/2000, and `start` locks in 
 
 `bridge_open` runs at 18 points: tt, ss_hot and ff_cold, 2.5 V and 3.3 V, and k 0.05, 0.09 (the least Q_max / Q_need) and 0.12, each 12 cycles from the tank preset. At 1.25 s per cycle alone that is 4.5 core-minutes. `maxdelay` runs at 6 points of 6 cycles.
 
-The closed-loop benches share their runs between rows: `start` runs 12 points of 60 cycles (lock and zvs_reset at 3.3 V and three couplings, lock_2v5 at 2.5 V and k 0.05), `settle` 24 points of 20 cycles (both supplies at k 0.05, 0.09, 0.12 and 0.3) and `loopstep` one point of 16 cycles. The planted faults add one rebuild, extraction and run each. The whole run of `signoff run signoff/txstage.toml` on 8 cores on 2026-12-20 took the following, with the six runs of `benches/study/loop_step.sh` beside it for 50 of its minutes.
+The closed-loop benches share their runs between rows: `start` runs 12 points of 60 cycles (lock and zvs_reset at 3.3 V and three couplings, lock_2v5 at 2.5 V and k 0.05), `settle` 24 points of 20 cycles (both supplies at k 0.05, 0.09, 0.12 and 0.3) and `loopstep` one point of 16 cycles. The planted faults add one rebuild, extraction and run each. The whole run of `signoff run signoff/txstage.toml` on 8 cores took the following on 2026-12-20, once with the six runs of `benches/study/loop_step.sh` beside it for 50 of its minutes, and once alone inside `.ci/run` on a clean clone.
 
-| Part | Wall time |
-|---|---|
-| DRC, LVS and extraction of both cells | about 1 minute |
-| spec rows, every bench and point | 45 minutes |
-| faults, five entries | 15 minutes |
-| whole run | 59 minutes |
+| Part | Beside the study | In `.ci/run` |
+|---|---|---|
+| DRC, LVS and extraction of both cells | about 1 minute | 40 s |
+| spec rows, every bench and point | 45 minutes | 40 minutes |
+| faults, five entries | 15 minutes | 14.5 minutes |
+| whole run | 59 minutes | |
+| `.ci/run`, with the build, the tests and the tank check | | 55 minutes |
+
+`.ci/run` ends 5 minutes inside its 60-minute limit, so the budget has no room left for the mismatch bench (30 runs of 12 cycles) or the thermal sensor. The 60-cycle `start` runs set the spec stage: 12 of them on 8 cores make two waves, and in the run beside the study the first eight took 16 to 17 minutes. The levers, in order, are the closed-loop benches' charge tolerance (below), the controller's share of the VSS network (section 2), and a coarser step for `start` once a step check shows that lock and vds_on_pct hold.
 
 The closed-loop runs cost more per cycle than the `maxdelay` deck of section 2, because of their charge tolerance of 1e-16 C (`benches/closed_loop.inc`). Without it `settle` stopped on a timestep too small at ff_cold, 3.3 V, k 0.3, and with it a 5-cycle run of that deck took about a third longer than one with 1 Gohm of shunt in place of the tighter tolerance.
 

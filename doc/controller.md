@@ -69,7 +69,7 @@ The reference spec's fu_ratio was 20. With C_F sized for it (2.6 pF, g = 0.31 at
 
 `benches/study/ctrl/loop.sp` runs the controller on the extracted bridge (`signoff extract signoff/txstage.toml bridge`) and the coupled tank from rest: RSTN low for two cycles, VCTRL at 0 V, 60 cycles. It prints the lock cycle as the architecture defines it, vds_on_pct, efficiency and controller current over the last five cycles, and VCTRL of both halves. The sweep covers tt, ss_hot and ff_cold, 2.5 V and 3.3 V, and k 0.05, 0.09 (the least Q_max / Q_need), 0.12 and 0.3. Its table is `benches/study/ctrl/loop.tab`, and its extremes are given below.
 
-| Figure | Least | Greatest | Limit of the issue |
+| Figure | Least | Greatest | Bound |
 |---|---|---|---|
 | lock cycle | 17 (ff_cold 3.3 V, k 0.3) | 39 (ss_hot 2.5 V, k 0.05 and 0.09) | at most 50 |
 | vds_on_pct | -25.2 % (ff_cold 2.5 V, k 0.05) | -15.4 % (ss_hot 3.3 V, k 0.12) | at most 10 % |
