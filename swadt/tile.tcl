@@ -67,9 +67,9 @@ proc swadt::tile::port_label {text layer x y} {
 # Leaves
 # ----------------------------------------------------------------------------
 
-proc swadt::tile::leaf {name type length width folder} {
+proc swadt::tile::leaf {name type length width folder {cuts {}}} {
     load $name -silent
-    set geometry [swadt::leaf::draw [dict create type $type length $length width $width]]
+    set geometry [swadt::leaf::draw [dict merge [dict create type $type length $length width $width] $cuts]]
     select top cell
     set bbox [box values]
     save [file join $folder $name]
@@ -207,14 +207,37 @@ proc swadt::tile::straps {span leaf} {
 # with via stacks onto its own straps. Metal7 columns, one a net, take the
 # rows to the ports. Returns the row set {start period rows} and the columns.
 
-proc swadt::tile::metal_rows {arrays} {
+proc swadt::tile::row_set {bottom top} {
     variable plan
     dict with plan {}
-    set bottom [dict get $arrays bottom]
-    set top [dict get $arrays top]
     set period [expr {2 * ($row_width + $row_gap)}]
     set rows [expr {int(($top - $bottom) / $period)}]
     set start [expr {$bottom + ($top - $bottom - $rows * $period + $row_gap) / 2.0}]
+    list $start $period $rows
+}
+
+# Source strap cuts of a leaf of the given width at height offset in the
+# arrays, one at the middle of every drain row between two source rows
+# that both cross the leaf, so that every piece keeps a via stack.
+proc swadt::tile::strap_cuts {rowset offset width} {
+    variable plan
+    set row [dict get $plan row_width]
+    lassign $rowset start period rows
+    set cuts {}
+    for {set index 0} {$index < $rows - 1} {incr index} {
+        set below [expr {$start + $index * $period + $row / 2.0 - $offset}]
+        set above [expr {$below + $period}]
+        if {$below > $row / 2.0 && $above < $width - $row / 2.0} {
+            lappend cuts [expr {$below + $period / 2.0}]
+        }
+    }
+    dict create source_cuts $cuts
+}
+
+proc swadt::tile::metal_rows {arrays} {
+    variable plan
+    dict with plan {}
+    lassign [row_set [dict get $arrays bottom] [dict get $arrays top]] start period rows
 
     foreach switch [switches] {
         dict with arrays $switch {}
@@ -228,9 +251,11 @@ proc swadt::tile::metal_rows {arrays} {
         $mp1 $sources(MP1) \
         [list [lindex $mn1 0] [lindex $mn2 1]] [concat $sources(MN1) $sources(MN2)] \
         $mp2 $sources(MP2)]
+    # Each switch has drain rows of its own, so that no row joins the
+    # drains of two switches and the extracted drain nets reduce to few
+    # nodes.
     set drain_rows [list \
-        [list [lindex $mp1 0] [lindex $mn1 1]] [concat $drains(MP1) $drains(MN1)] \
-        [list [lindex $mn2 0] [lindex $mp2 1]] [concat $drains(MN2) $drains(MP2)]]
+        $mp1 $drains(MP1) $mn1 $drains(MN1) $mn2 $drains(MN2) $mp2 $drains(MP2)]
 
     for {set index 0} {$index < $rows} {incr index} {
         set s1 [expr {$start + $index * $period}]
@@ -266,16 +291,24 @@ proc swadt::tile::metal_columns {arrays rowset} {
     dict for {net span} $column_x {
         rect metal7 [lindex $span 0] $low [lindex $span 1] [expr {$high + $pad}]
     }
+    # Vias only where a column crosses a row of its own net, since a via
+    # over the gap between two drain rows would join them in metal6.
+    set joins [dict create \
+        VDDP1 {source MP1 MP1} VSS {source MN1 MN2} VDDP2 {source MP2 MP2} \
+        TX1 {drain MP1 MP1 drain MN1 MN1} TX2 {drain MN2 MN2 drain MP2 MP2}]
     for {set index 0} {$index < $rows} {incr index} {
         set s1 [expr {$start + $index * $period}]
         set d1 [expr {$s1 + $row_width + $row_gap}]
-        foreach net {VDDP1 VSS VDDP2} {
+        dict for {net rows_of_net} $joins {
             lassign [dict get $column_x $net] x1 x2
-            rect via6 $x1 $s1 $x2 [expr {$s1 + $row_width}]
-        }
-        foreach net {TX1 TX2} {
-            lassign [dict get $column_x $net] x1 x2
-            rect via6 $x1 $d1 $x2 [expr {$d1 + $row_width}]
+            foreach {kind first last} $rows_of_net {
+                set y [expr {$kind eq "source" ? $s1 : $d1}]
+                set left [expr {max($x1, [lindex [dict get $arrays $first span] 0] - $row_over)}]
+                set right [expr {min($x2, [lindex [dict get $arrays $last span] 1] + $row_over)}]
+                if {$right > $left} {
+                    rect via6 $left $y $right [expr {$y + $row_width}]
+                }
+            }
         }
     }
     dict create x $column_x high $high
@@ -356,8 +389,15 @@ proc swadt::tile::bridge {} {
     }
     addpath $folder
 
-    set pleaf [leaf pfinger p [dict get $::tile pmos_length] [dict get $::tile pmos_width] $folder]
-    set nleaf [leaf nfinger n [dict get $::tile nmos_length] [dict get $::tile nmos_width] $folder]
+    # rows first, because each source strap is cut between two source rows
+    set pwidth [dict get $::tile pmos_width]
+    set nwidth [dict get $::tile nmos_width]
+    set height [expr {max($pwidth, $nwidth)}]
+    set rowset [row_set 0.0 $height]
+    set pcuts [strap_cuts $rowset [expr {($height - $pwidth) / 2.0}] $pwidth]
+    set ncuts [strap_cuts $rowset [expr {($height - $nwidth) / 2.0}] $nwidth]
+    set pleaf [leaf pfinger p [dict get $::tile pmos_length] $pwidth $folder $pcuts]
+    set nleaf [leaf nfinger n [dict get $::tile nmos_length] $nwidth $folder $ncuts]
 
     load bridge -silent
     set arrays  [arrays $pleaf $nleaf [dict get $::tile pmos_leaves] [dict get $::tile nmos_leaves]]
@@ -757,6 +797,10 @@ proc swadt::tile::ccbridge {instances cells} {
         lassign [turned $dx $dy [dict get $ctrl supplies $net] [expr {$height - $rail / 2.0}]] px py
         port_label $net metal1 $px $py
     }
+    # VSS is labelled on the stack where both ground runs meet the bridge's
+    # column, so that the extracted controller ground joins the bridge's
+    # only at the port node.
+    dict set geometry ports VSS [list metal7 $vss [expr {$band + [dict get $block_plan stack] / 2.0}]]
     dict for {net place} [dict get $geometry ports] {
         port_label $net {*}$place
     }

@@ -19,13 +19,39 @@ set swadt::leaf::rules {
     cap_to_cut     0.40
     gate_row       0.50
     strap_gap      0.25
+    strap_cut      0.30
+    tie_gap        0.40
     pad_over       0.10
     well_margin    0.70
+    source_cuts    {}
 }
 
 proc swadt::leaf::paint_box {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+# Cut places moved to the middle between two contact rows.
+proc swadt::leaf::gaps {cuts first count pitch cut} {
+    set gaps {}
+    foreach y $cuts {
+        set index [expr {int(floor(($y - $first - $cut / 2.0) / $pitch))}]
+        if {$index < 0 || $index >= $count - 1} {
+            error "leaf: strap cut at $y um lies outside the contact rows"
+        }
+        lappend gaps [expr {$first + $cut / 2.0 + ($index + 0.5) * $pitch}]
+    }
+    return $gaps
+}
+
+# A metal1 strap from y1 to y2 with a gap of width cut at each place.
+proc swadt::leaf::strap {x1 x2 y1 y2 gaps cut} {
+    set low $y1
+    foreach y [lsort -real $gaps] {
+        paint_box metal1 $x1 $low $x2 [expr {$y - $cut / 2.0}]
+        set low [expr {$y + $cut / 2.0}]
+    }
+    paint_box metal1 $x1 $low $x2 $y2
 }
 
 # ----------------------------------------------------------------------------
@@ -60,14 +86,28 @@ proc swadt::leaf::draw {parameters} {
     set pitch [expr {$far + $source_half}]
     set top   $width
 
-    # active, gates and ties
-    paint_box $tie   0 0 $tie_half $top
+    # contact rows, one cut every cut_pitch, and the strap cuts between them
+    set count [expr {int(floor(($top - 2 * $cut_active - $cut) / $cut_pitch)) + 1}]
+    set first [expr {($top - ($count - 1) * $cut_pitch - $cut) / 2.0}]
+    set source_gaps [gaps $source_cuts $first $count $cut_pitch $cut]
+
+    # Active, gates and ties. The tie is cut where its strap is, with source
+    # diffusion across the gap, because a whole tie joins every piece of the
+    # strap into one net again.
+    paint_box $diff  0 0 $tie_half $top
+    paint_box $diff  [expr {$pitch - $tie_half}] 0 $pitch $top
+    set low 0
+    foreach y [concat [lsort -real $source_gaps] $top] {
+        set high [expr {$y < $top ? $y - $tie_gap / 2.0 : $top}]
+        paint_box $tie 0 $low $tie_half $high
+        paint_box $tie [expr {$pitch - $tie_half}] $low $pitch $high
+        set low [expr {$y + $tie_gap / 2.0}]
+    }
     paint_box $diff  $tie_half 0 $gate1 $top
     paint_box $fet   $gate1 0 $drain $top
     paint_box $diff  $drain 0 $gate2 $top
     paint_box $fet   $gate2 0 $far $top
     paint_box $diff  $far 0 [expr {$pitch - $tie_half}] $top
-    paint_box $tie   [expr {$pitch - $tie_half}] 0 $pitch $top
 
     # gate ends, contacted at both ends
     set cap_end [expr {$cap_to_cut + $cut + 0.07}]
@@ -86,11 +126,9 @@ proc swadt::leaf::draw {parameters} {
     paint_box metal1 0 $row_low $pitch [expr {$row_low + $gate_row}]
     paint_box metal1 0 [expr {$row_high - $gate_row}] $pitch $row_high
 
-    # contact columns, one cut every cut_pitch. The diffusion between cuts
-    # adds well under 0.1 ohm to a switch, and fewer cuts keep the extracted
-    # netlist small enough to simulate.
-    set count [expr {int(floor(($top - 2 * $cut_active - $cut) / $cut_pitch)) + 1}]
-    set first [expr {($top - ($count - 1) * $cut_pitch - $cut) / 2.0}]
+    # contact columns. The diffusion between cuts adds well under 0.1 ohm to
+    # a switch, and fewer cuts keep the extracted netlist small enough to
+    # simulate.
     set tie_cut [expr {$tie_half - $cut_active - $cut}]
     foreach {contact x} [list \
             $tiec  $tie_cut \
@@ -105,13 +143,16 @@ proc swadt::leaf::draw {parameters} {
         }
     }
 
-    # straps in metal1 only, narrow against drain-source coupling
+    # Straps in metal1 only, narrow against drain-source coupling. Each
+    # source strap is cut between two source rows, halfway between contacts,
+    # so that every piece reaches the rows through one via stack and the
+    # extracted ground stays close to a tree.
     set source_end [expr {$gate1 - $cut_gate + 0.05}]
     set drain_strap [list [expr {$drain + $cut_gate - 0.05}] [expr {$gate2 - $cut_gate + 0.05}]]
     set s1 [expr {$cut_active - 0.05}]
     set s2 [expr {$top - $s1}]
-    paint_box metal1 0 $s1 $source_end $s2
-    paint_box metal1 [expr {$pitch - $source_end}] $s1 $pitch $s2
+    strap 0 $source_end $s1 $s2 $source_gaps $strap_cut
+    strap [expr {$pitch - $source_end}] $pitch $s1 $s2 $source_gaps $strap_cut
     paint_box metal1 [lindex $drain_strap 0] $s1 [lindex $drain_strap 1] $s2
 
     # pads of the top metal rows reach past the drain strap over the gates
