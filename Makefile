@@ -12,7 +12,7 @@ PARAMS  := build/bench/params.sp
 GDS     := build/gds/bridge.gds build/gds/ccbridge.gds
 NETLIST := build/netlist/bridge.spice build/netlist/ccbridge.spice
 
-.PHONY: all size layout char test tests tank signoff prediction clean FORCE
+.PHONY: all size layout char test tests tank ground signoff prediction clean FORCE
 
 all: size layout
 
@@ -57,6 +57,11 @@ tests:
 
 tank: $(SIZING) $(PARAMS)
 	tclsh checks/tank.tcl $(SIZING) $(PARAMS)
+
+# Wiring of the extracted ccbridge and the resistance of its ground.
+ground: layout
+	signoff extract signoff/txstage.toml ccbridge
+	tclsh checks/ground.tcl build/extracted/ccbridge.spice
 
 signoff: all
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/txstage.toml

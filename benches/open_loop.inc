@@ -27,37 +27,32 @@ alterparam ptemp = $temp
 reset
 if preset_ok = 0
   echo "open_loop: no tank preset for this corner, supply and coupling"
-else
-  run
-  let t1 = (cycles - 5) * period
-  let t2 = cycles * period
-
-  * power out of the bridge and in from the supplies and gate drives
-  let pout = (v(tx1) - v(tx2)) * i(vl1)
-  let pin  = -vdd * (i(vp1) + i(vp2)) - v(nt1) * i(vg1) - v(nt2) * i(vg2)
-  meas tran eout integ pout from=t1 to=t2
-  meas tran ein  integ pin  from=t1 to=t2
-  let efficiency_pct = 100 * eout / ein
-  print efficiency_pct
-
-  * power into R_RECT
-  let pload = v(s3) * v(s3) / rrect
-  meas tran eload integ pload from=t1 to=t2
-  let p_load_mw = 1e3 * eload / (t2 - t1)
-  print p_load_mw
-
-  * PMOS current while the same leg's NMOS gate is on
-  let ist = -i(vp1) * (v(nt1) gt 0.25 * vdd) - i(vp2) * (v(nt2) gt 0.25 * vdd)
-  let idd = -i(vp1) - i(vp2)
-  meas tran qst integ ist from=t1 to=t2
-  meas tran qdd integ idd from=t1 to=t2
-  let shoot_pct = 100 * qst / qdd
-  print shoot_pct
-
-  * drain at the last turn-on of each NMOS, the larger of the two legs
-  meas tran von1 find v(tx1) when v(nt1)=vdd/4 rise=last
-  meas tran von2 find v(tx2) when v(nt2)=vdd/4 rise=last
-  let vds_on_pct = 50 * (von1 + von2 + abs(von1 - von2)) / vdd
-  print vds_on_pct
+  quit
 end
+run
+let t1 = (cycles - 5) * period
+let t2 = cycles * period
+
+* power out of the bridge and in from the supplies and gate drives
+let pout = (v(tx1) - v(tx2)) * i(vl1)
+let pin  = -vdd * (i(vp1) + i(vp2)) - v(nt1) * i(vg1) - v(nt2) * i(vg2)
+meas tran eout integ pout from=t1 to=t2
+meas tran ein  integ pin  from=t1 to=t2
+let efficiency_pct = 100 * eout / ein
+print efficiency_pct
+
+* power into R_RECT
+let pload = v(s3) * v(s3) / rrect
+meas tran eload integ pload from=t1 to=t2
+let p_load_mw = 1e3 * eload / (t2 - t1)
+print p_load_mw
+
+* PMOS current while the same leg's NMOS gate is on
+let ist = -i(vp1) * (v(nt1) gt 0.25 * vdd) - i(vp2) * (v(nt2) gt 0.25 * vdd)
+let idd = -i(vp1) - i(vp2)
+meas tran qst integ ist from=t1 to=t2
+meas tran qdd integ idd from=t1 to=t2
+let shoot_pct = 100 * qst / qdd
+print shoot_pct
 .endc
+.include benches/turn_on.inc

@@ -4,8 +4,9 @@
 * Needs period, cycles and vdd as vectors after the run. Leaves drain1 and
 * drain2, the drain in % of the supply at the leg's gate rise through 25 %
 * in each cycle (-1000 where the gate did not rise), and prints vds_on_pct,
-* the largest over the last five cycles, only if both legs turned on in
-* each of them.
+* the largest over the last eight cycles, only if both legs turned on in
+* each of them. Eight cycles catch a dither of up to eight cycles' period,
+* which a shorter read can miss between two of its hard turn-ons.
 
 .control
 let drain1 = vector(cycles) * 0 - 1000
@@ -39,7 +40,7 @@ end
 
 let worst = -1000
 let missed = 0
-let c = cycles - 5
+let c = cycles - 8
 while c < cycles
   let missed = missed + (drain1[c] le -1000) + (drain2[c] le -1000)
   let worst = max(worst, max(drain1[c], drain2[c]))
@@ -49,6 +50,6 @@ if missed = 0
   let vds_on_pct = worst
   print vds_on_pct
 else
-  echo "turn_on: a gate did not rise in each of the last five cycles"
+  echo "turn_on: a gate did not rise in each of the last eight cycles"
 end
 .endc

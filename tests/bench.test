@@ -94,11 +94,14 @@ test bench-1.3 {a duty just over one half reads over one half} -body {
 # ----------------------------------------------------------------------------
 # Each drain has one level at its own gate's rise and another at the other
 # gate's, in both orders, so that sampling the wrong leg or taking the
-# smaller gives another figure. The first three cycles are 50 % higher.
+# smaller gives another figure. The first three of the eleven cycles are
+# 50 % higher, so a read of nine cycles fails, and a one-cycle spike on TX1
+# in the eighth last cycle must be read, so a read of seven fails.
 
-proc turn_on_case {vdd own1 cross1 own2 cross2 {stop1 99} {stop2 99}} {
+proc turn_on_case {vdd own1 cross1 own2 cross2 {stop1 99} {stop2 99} {spike 99} {spike_pct 0}} {
     figures turn_on_known.sp [point_params vdd $vdd own1 $own1 cross1 $cross1 \
-        own2 $own2 cross2 $cross2 stop1 $stop1 stop2 $stop2] turn_on.inc
+        own2 $own2 cross2 $cross2 stop1 $stop1 stop2 $stop2 spike $spike spike_pct $spike_pct] \
+        turn_on.inc
 }
 
 test bench-2.1 {vds_on_pct is the larger leg's, leg 1 the larger} -body {
@@ -113,13 +116,21 @@ test bench-2.3 {a drain below ground reads negative} -body {
     near [dict get [turn_on_case 3.3 -20 50 -12 70] vds_on_pct] -12 0.002
 } -result ok
 
-test bench-2.4 {no vds_on_pct if NT2 stops rising in the last five cycles} -body {
+test bench-2.4 {no vds_on_pct if NT2 stops rising in the last eight cycles} -body {
     dict exists [turn_on_case 3.3 30 80 20 60 99 3] vds_on_pct
 } -result 0
 
 test bench-2.5 {no vds_on_pct if NT1 misses only the last cycle} -body {
-    dict exists [turn_on_case 3.3 30 80 20 60 7 99] vds_on_pct
+    dict exists [turn_on_case 3.3 30 80 20 60 10 99] vds_on_pct
 } -result 0
+
+test bench-2.7 {a hard turn-on in the eighth last cycle is read} -body {
+    near [dict get [turn_on_case 3.3 -15 50 -12 70 99 99 3 70] vds_on_pct] 70 0.002
+} -result ok
+
+test bench-2.8 {a hard turn-on in the last cycle is read} -body {
+    near [dict get [turn_on_case 2.5 -15 50 -12 70 99 99 10 40] vds_on_pct] 40 0.002
+} -result ok
 
 test bench-2.6 {no vds_on_pct if NT2 never rises} -body {
     dict exists [turn_on_case 3.3 30 80 20 60 99 0] vds_on_pct

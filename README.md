@@ -51,7 +51,7 @@ The files are arranged as follows.
 | `cells/` | leaf schematics (the power stripes, the controller's gates, VCDL stage, pump, bias, C_F unit and gate buffer, and `ctrl.spice`, the controller as leaf instances), and the Magic Tcl and KLayout Python that draw them (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
 | `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle) with their tables |
-| `checks/` | the project's own checks: the tank check (an ngspice .ac of the bench tank at 26 couplings, Im(Z_EQ) > 0 and Q_max / Q_need of at least the charge margin) and the prediction check |
+| `checks/` | the project's own checks: the tank check (an ngspice .ac of the bench tank at 26 couplings, Im(Z_EQ) > 0 and Q_max / Q_need of at least the charge margin), the prediction check, and the ground measure (`make ground`: the wiring resistors of each net of the extracted `ccbridge` and the resistance from each power NMOS source to the VSS pin) |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
 | `tests/` | tcltest suites, `tests/cases/` for own inputs, `tests/faults/` for the patches of the planted faults |
 | `doc/` | design review table, controller study and simulation budget |
