@@ -58,9 +58,10 @@ tests:
 tank: $(SIZING) $(PARAMS)
 	tclsh checks/tank.tcl $(SIZING) $(PARAMS)
 
-# Wiring of the extracted ccbridge and the resistance of its ground.
+# Wiring of both extracted cells and the resistance of their ground.
 ground: layout
-	signoff extract signoff/txstage.toml ccbridge
+	signoff extract signoff/txstage.toml bridge ccbridge
+	tclsh checks/ground.tcl build/extracted/bridge.spice
 	tclsh checks/ground.tcl build/extracted/ccbridge.spice
 
 signoff: all
@@ -74,7 +75,10 @@ prediction: signoff
 	    echo "prediction: open, listed in signoff/pending"; \
 	else exit 1; fi
 
-test: all tests tank signoff prediction
+# The tests and the tank check run beside the sign-off run, whose DRC and
+# LVS leave cores free at its start.
+test: all
+	$(MAKE) -j 3 --output-sync=target --no-print-directory tests tank prediction
 
 clean:
 	rm -rf build

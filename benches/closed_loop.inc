@@ -15,11 +15,7 @@ VDC VDDC 0 {vdd}
 VDR VDRV 0 {vdd}
 
 * 1 Tohm from every node keeps the first step of the extracted controller
-* solvable. At the default charge tolerance of 1e-14 C start stopped on a
-* timestep too small at a source of the clock chain at ff_cold 3.3 V,
-* k 0.3, and 1 fF from every node to ground, which ran it, moved the drain
-* at turn-on of settle by tens of points at marginal points, so the
-* benches tighten the tolerance to 1e-15 C.
-.options rshunt=1e12 method=gear chgtol=1e-15
+* solvable.
+.options rshunt=1e12 method=gear
 .save v(tx1) v(tx2) v(nt1) v(nt2) v(vctrl1) v(vctrl2)
 .save i(vp1) i(vp2) i(vl1) i(vdc) i(vdr)

@@ -165,14 +165,36 @@ proc swadt::ground::solve {matrix rhs} {
 # width the resistance from its terminal on NET to the pin, with the
 # largest of them.
 
-proc swadt::ground::measure {netlist net width} {
-    set wires [dict get $netlist wires]
+proc swadt::ground::net_of {node} {
+    lindex [split [string map {__ \x01} $node] \x01] 0
+}
+
+# Wiring resistors and distinct nodes of every net that has wiring, as
+# {net {resistors nodes}}, the nets of most resistors first.
+proc swadt::ground::net_counts {wires} {
     set counts [dict create]
+    set seen [dict create]
     foreach wire $wires {
         lassign $wire a b
-        set name [lindex [split [string map {__ \x01} $a] \x01] 0]
+        set name [net_of $a]
+        if {[net_of $b] ne $name} {
+            error "wiring resistor joins $a of $name to $b of [net_of $b]"
+        }
         dict incr counts $name
+        dict set seen $name $a 1
+        dict set seen $name $b 1
     }
+    set table [dict create]
+    foreach {name count} [lsort -stride 2 -index 1 -integer -decreasing $counts] {
+        dict set table $name [list $count [dict size [dict get $seen $name]]]
+    }
+    return $table
+}
+
+proc swadt::ground::measure {netlist net width} {
+    set wires [dict get $netlist wires]
+    set table [net_counts $wires]
+    set counts [dict map {name pair} $table {lindex $pair 0}]
     set own [lmap wire $wires {
         if {![piece_of [lindex $wire 0] $net] || ![piece_of [lindex $wire 1] $net]} continue
         set wire
@@ -208,23 +230,20 @@ proc swadt::ground::measure {netlist net width} {
         }
     }
     set nodes [lsort -unique [concat {*}[lmap wire $own {lrange $wire 0 1}]]]
-    dict create counts $counts nodes [llength $nodes] sources $sources ohms $ohms worst $worst
+    dict create counts $counts table $table nodes [llength $nodes] sources $sources ohms $ohms worst $worst
 }
 
 proc swadt::ground::report {result net width} {
-    set lines [list "wiring resistors by net, nets of 20 or more:"]
+    set lines [list "wiring of every net:" [format "  %-28s %9s %6s %6s" net resistors nodes ratio]]
     set total 0
-    set rest 0
-    foreach {name count} [lsort -stride 2 -index 1 -integer -decreasing [dict get $result counts]] {
+    set all 0
+    dict for {name pair} [dict get $result table] {
+        lassign $pair count nodes
         incr total $count
-        if {$count >= 20} {
-            lappend lines [format "  %-12s %6d" $name $count]
-        } else {
-            incr rest $count
-        }
+        incr all $nodes
+        lappend lines [format "  %-28s %9d %6d %6.2f" $name $count $nodes [expr {double($count) / $nodes}]]
     }
-    lappend lines [format "  %-12s %6d" "other nets" $rest] [format "  %-12s %6d" total $total]
-    lappend lines "$net: [dict get $result nodes] nodes in its wiring"
+    lappend lines [format "  %-28s %9d %6d %6.2f" total $total $all [expr {double($total) / $all}]]
     lappend lines "resistance from each sg13_hv_nmos of $width um to the $net pin:"
     dict for {name node} [dict get $result sources] {
         lappend lines [format "  %-8s %-28s %8.2f mohm" $name $node \

@@ -66,7 +66,17 @@ test ground-1.5 {wiring counts by net and nodes of the net} -body {
     list [dict get $result counts VSS] [dict get $result counts TX] [dict get $result nodes]
 } -result {5 1 5}
 
-test ground-1.6 {the solver agrees with an ngspice operating point} -body {
+test ground-1.6 {resistors and nodes of every net, the most resistors first} -body {
+    dict get [ground_case 1 2 3 0.5] table
+} -result {VSS {5 5} TX {1 2}}
+
+test ground-1.7 {the report prints each net's ratio and the total} -body {
+    set text [swadt::ground::report [ground_case 1 2 3 0.5] VSS 400]
+    list [regexp -line {^  VSS\s+5\s+5\s+1\.00$} $text] [regexp -line {^  TX\s+1\s+2\s+0\.50$} $text] \
+        [regexp -line {^  total\s+6\s+7\s+0\.86$} $text]
+} -result {1 1 1}
+
+test ground-1.8 {the solver agrees with an ngspice operating point} -body {
     set case [ground_netlist 1 2 30 0.5]
     set deck [makeFile [join [list \
         "* ground_op" \
@@ -111,11 +121,44 @@ test ground-2.5 {no NMOS of the width fails} -body {
     swadt::ground::measure [swadt::ground::read_netlist [ground_netlist 1 2 3 0.5]] VSS 300
 } -returnCodes error -match glob -result {*no sg13_hv_nmos of 300 um*}
 
-test ground-2.6 {a command line with a garbled width fails} -body {
+test ground-2.6 {a wiring resistor between two nets fails} -body {
+    ground_case 1 2 3 0.5 {"Rw6 VSS__a TX__x 1"}
+} -returnCodes error -match glob -result {*joins VSS__a of VSS to TX__x of TX*}
+
+test ground-2.7 {a command line with a garbled width fails} -body {
     set status [catch {exec [info nameofexecutable] [file join $root checks ground.tcl] \
         [ground_netlist 1 2 3 0.5] VSS wide} output]
     regsub {\nchild process exited abnormally$} $output {} output
     list $status [lindex [split $output \n] end]
 } -match glob -result {1 {ground: FAIL (width wide*}}
+
+# ----------------------------------------------------------------------------
+# Study netlists with nets merged
+# ----------------------------------------------------------------------------
+
+source [file join $root benches study merge_nets.tcl]
+
+proc merged {group} {
+    set out [makeFile "" merged.spice]
+    set removed [swadt::study::merge [ground_netlist 1 2 3 0.5 {"Cw0 VSS__a TX__x 1f"}] $out $group]
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    list $removed $text
+}
+
+test ground-3.1 {merging VSS removes its wiring and renames its pieces} -body {
+    lassign [merged VSS] removed text
+    list $removed [regexp {VSS__} $text] [regexp -line {^Rw5 TX__x TX 1$} $text] \
+        [regexp -line {^Cw0 VSS TX__x 1f$} $text] [regexp -line {^X1 TX G VSS VSS } $text]
+} -result {5 0 1 1 1}
+
+test ground-3.2 {every net leaves no wiring resistor, inner none of the ports} -body {
+    list [lindex [merged every] 0] [lindex [merged inner] 0] [lindex [merged none] 0]
+} -result {6 0 0}
+
+test ground-3.3 {a netlist without a subcircuit fails} -body {
+    swadt::study::merge [makeFile "Rw0 a b 1" nosub.spice] [makeFile "" out.spice] VSS
+} -returnCodes error -match glob -result {*no .subckt line*}
 
 cleanupTests
