@@ -4,7 +4,7 @@
 # ============================================================================
 # usage: [CORES="2 3 4"] benches/study/solver_check.sh
 # Decks of the last sign-off run, each run as the bench sets it (Gear, T/200,
-# the default charge tolerance but at ff_cold in start), with trtol raised
+# the default charge tolerance but in start at ff_cold, 3.3 V), with trtol raised
 # to 20, with the trapezoidal rule, and as a fine run: T/2000 (T/1000 for
 # the 60 cycles of start) and a charge tolerance of 1e-16 C.
 set -euo pipefail
@@ -49,12 +49,19 @@ cores=${CORES:-$(seq -s ' ' 0 $(($(nproc) - 1)))}
     'cd {} && SPICE_USERINIT_DIR=$(cd ../ && pwd) taskset -c "$1" /usr/bin/time -f "seconds = %e" \
         ngspice -b run.sp > run.log 2>&1' sh "${cores// /,}"
 
-printf '%-34s %-6s %9s %9s %9s %8s %6s %8s %8s\n' \
+printf '%-30s %-6s %9s %9s %9s %8s %5s %8s %8s\n' \
     point run vds_on shoot effic ctrl_ua lock fu_khz seconds
 for folder in "$study"/*/; do
     name=$(basename "$folder")
-    value() { grep -E "^$1 = " "$folder/run.log" | tail -1 | awk '{print $3}'; }
-    printf '%-34s %-6s %9s %9s %9s %8s %6s %8s %8s\n' "${name%_*}" "${name##*_}" \
-        "$(value vds_on_pct)" "$(value shoot_pct)" "$(value efficiency_pct)" \
-        "$(value controller_ua)" "$(value lock_cycles)" "$(value fu_khz)" "$(value seconds)"
+    value() {  # value NAME FORMAT: the last printed value, or - where none
+        grep -E "^$1 = " "$folder/run.log" | tail -1 | awk -v f="$2" '{printf f, $3} END {if (!NR) printf "-"}'
+    }
+    stop=""
+    if grep -qi 'timestep too small' "$folder/run.log"; then
+        stop=" stopped"
+    fi
+    printf '%-30s %-6s %9s %9s %9s %8s %5s %8s %8s%s\n' "${name%_*}" "${name##*_}" \
+        "$(value vds_on_pct %.2f)" "$(value shoot_pct %.4f)" "$(value efficiency_pct %.3f)" \
+        "$(value controller_ua %.1f)" "$(value lock_cycles %.0f)" "$(value fu_khz %.0f)" \
+        "$(value seconds %.0f)" "$stop"
 done | sort -k1,1 -k2,2
