@@ -15,12 +15,11 @@ Xdut CLK RSTN TX1 TX2 VDDP1 VDDP2 VDRV VDDC VSS VCTRL1 VCTRL2 NT1 NT2 ccbridge
 VRST RSTN 0 PWL(0 0 {release*period} 0 {release*period+1n} {vdd})
 .tran {period/steps} {cycles*period}
 
-* At ff_cold, 3.3 V the run from reset stops on a timestep too small at the
-* default charge tolerance (doc/budget.md section 5), so ff_cold at 3.3 V keeps
-* 1e-15 C.
+* At ff_cold the run from reset can stop on a timestep too small at the
+* default charge tolerance (doc/budget.md section 5), so ff_cold keeps 1e-15 C.
 .control
 set num_threads=1
-if ($temp < 0) & (vdd > 3)
+if $temp < 0
   option chgtol=1e-15
 end
 run

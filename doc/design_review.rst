@@ -835,3 +835,461 @@ against -14.8 % clean and is a miss: the loop locks after 49 cycles against
 24, later than the start bench can print, but turns on softly once locked.
 swadt's timing model had predicted no lock there, so it overrates the DN
 that the missing flip-flop lets through.
+
+9 Findings of the third review
+==============================
+
+The third review found the whole sign-off too slow for two cores (findings
+27 and 31), a settle preset that could hide an unreachable lock voltage
+(finding 28), a settle window too short for the loop of least gain
+(finding 29) and a five-cycle read that could miss a slow dither (finding
+32). The ground of ``ccbridge`` was redrawn as a tree, the benches were
+changed as below, and the rows below record what covers each finding and
+what is still open. The cost figures are in ``doc/budget.md`` sections 3, 5
+and 6, and the findings of the fourth review in section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 27
+     - The whole sign-off did not fit its time once the mismatch bench and
+       the sensor are added, and not at all on two cores: 277 core-minutes,
+       with the closed-loop benches at 11 s to 12 s per cycle.
+     - The ground is drawn so that the extractor reduces it to fewer nodes:
+       each source strap and its tie are cut between two source rows, so
+       every piece reaches the top metal through one via stack, each switch
+       has drain rows of its own, and ``ccbridge`` labels VSS on the stack
+       where the two ground runs of the controller meet the bridge's
+       column, so the controller's ground joins the bridge's only at the
+       pin. VSS keeps 553 wiring resistors on 101 nodes against 5908 on
+       174, the whole cell 3188 against 8054. The closed-loop benches run
+       at the default charge tolerance but ``start`` at ff_cold (section
+       11, finding 34), and the tests and the tank check run beside the
+       sign-off run.
+     - ``make ground`` and ``checks/ground.tcl`` with ``tests/ground.test``;
+       the runs of ``doc/budget.md`` sections 3 and 6: ``.ci/run`` of
+       0ebc71d took 44.5 minutes on 8 cores against 50.4 minutes for
+       580983c. The time targets are not met and stand as ``miss:`` rows.
+   * - 28
+     - A preset can hide a lock voltage that the pump cannot reach.
+     - ``settle`` holds both loop filters for one cycle at swadt's
+       predicted lock voltage of its own corner, supply and coupling, as
+       ``loopstep`` does. swadt refuses a sizing whose predicted lock lies
+       outside the pump's characterised range or closer than 0.25 V to
+       either end of it, so the preset always lies inside the range less
+       its margin, and the sizing report prints both margins at every
+       point. The stretch row lock_2v5 still starts from reset.
+     - ``benches/settle.sp``; ``tests/loop.test`` (a lock 0.24 V from
+       either end of the pump range is refused); the sizing report
+       ``build/sizing/tx100mw.md``.
+   * - 29
+     - Twelve cycles do not settle a loop of low gain.
+     - The window of ``settle`` is 40 cycles, set by the settle-window
+       study at the point of least loop gain (ss_hot, 2.5 V).
+     - ``benches/study/settle_window.sh`` and its table
+       ``benches/study/settle_window.tab``; section 10.
+   * - 31
+     - The 2-core budget had no slack.
+     - The closed-loop benches are measured alone at the point where each
+       took longest in the sign-off run, against the goal of 5 s per cycle
+       that the fourth review set in place of 2.5 s (section 11, finding
+       35).
+     - ``benches/study/cost_loop.sh`` with ``benches/study/cost_loop.tab``
+       and ``doc/budget.md`` section 6, with the whole ``.ci/run`` on 8 and
+       on 2 cores. Neither is met; both stand as ``miss:`` rows.
+   * - 32
+     - A five-cycle read can miss the hard turn-on of a slower dither.
+     - vds_on_pct is the largest over the last eight cycles in every bench
+       that prints it, ``bridge_open`` included.
+     - ``tests/bench.test`` (a hard turn-on in the eighth last cycle and in
+       the last one is read, the ninth last is not, and a leg that misses
+       any of the eight prints nothing). The loop study of every turn-on
+       of a 40-cycle run at the corner of greatest gain belongs to the
+       controller repair and is not done here.
+
+10 Settle window and the closed loop on the tree ground
+========================================================
+
+``settle`` now starts at swadt's predicted lock voltage. The prediction lies
+17 mV to 51 mV below the lock that the loop finds (``doc/controller.md``
+section 5), so every run starts with the deadtime a little too long. By
+the detector's scheme (``doc/controller.md`` section 1), a drain that rings
+back before the other gate turns on makes the sensed edge fall again and
+ends UP early, so the loop climbs by short UPs only. No waveform was read
+to confirm this. ``benches/study/settle_window.sh`` ran the ``settle`` decks
+of ``signoff sim`` for 40 cycles at the default charge tolerance, before the
+benches took 1e-15 C, and printed for every shorter window the figures that
+a run of that length would print (``benches/study/settle_window.tab``). The
+following table gives vds_on_pct at some of the windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Point
+     - 12
+     - 20
+     - 28
+     - 34
+     - 38
+     - 40
+   * - ss_hot, 2.5 V, k 0.05
+     - 64.3 %
+     - 65.9 %
+     - 56.7 %
+     - 24.9 %
+     - 6.4 %
+     - 1.9 %
+   * - ss_hot, 2.5 V, k 0.09
+     - 98.0 %
+     - 84.6 %
+     - 58.7 %
+     - 48.4 %
+     - 48.4 %
+     - 47.4 %
+   * - ss_hot, 2.5 V, k 0.12
+     - 75.4 %
+     - 42.9 %
+     - 10.5 %
+     - -4.4 %
+     - -4.2 %
+     - -4.2 %
+   * - ss_hot, 2.5 V, k 0.3
+     - -11.6 %
+     - -16.3 %
+     - -16.6 %
+     - -16.6 %
+     - -16.6 %
+     - -16.6 %
+   * - tt, 3.3 V, k 0.12
+     - 12.0 %
+     - -12.7 %
+     - -14.4 %
+     - -14.4 %
+     - -14.4 %
+     - -14.4 %
+   * - ff_cold, 3.3 V, k 0.3
+     - -12.0 %
+     - 6.0 %
+     - 6.5 %
+     - 5.5 %
+     - 5.5 %
+     - 5.2 %
+
+At ss_hot and 2.5 V, the corner of least loop gain, the drain is still
+falling at k 0.05 after 40 cycles, and the loop has not reached ZVS at
+k 0.09 at all. The window of ``settle`` is therefore 40 cycles, the longest
+of the study, and not the plan's 12. Efficiency stays within 0.1 point of
+the 40-cycle figure from cycle 21 on at every point of the study but
+ff_cold, 3.3 V, k 0.3, where the loop is in its limit cycle (from cycle 27).
+A shorter window needs a loop whose least gain is larger and a prediction
+of the lock voltage nearer the loop's own, which the controller repair must
+give.
+
+The sign-off run inside ``.ci/run`` on a clean clone of 0ebc71d
+(2026-12-21, 8 cores, the default charge tolerance but ``start`` at ff_cold)
+gave the following, beside ``settle``'s drain at turn-on in the run of
+580983c at a charge tolerance of 1e-15 C at every point. Lock is counted
+from the release of RSTN in the 60-cycle ``start`` run, and ``none`` is no
+lock seen 10 cycles before its window ends. zvs_reset and zvs are the drain
+at turn-on over the last eight cycles of ``start`` and ``settle``; at 2.5 V
+``start`` runs only at k 0.05, for the stretch row lock_2v5. Efficiency is
+``settle``'s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 14 14 16 14
+
+   * - Point
+     - Lock
+     - zvs_reset
+     - zvs
+     - zvs
+     - Efficiency
+   * - tt, 2.5 V, k 0.05
+     - 34
+     - -18.8 %
+     - -18.8 %
+     - -19.2 %
+     - 89.7 %
+   * - tt, 2.5 V, k 0.09
+     -
+     -
+     - -16.2 %
+     - -16.4 %
+     -
+   * - tt, 2.5 V, k 0.12
+     -
+     -
+     - -17.2 %
+     - -17.5 %
+     - 93.9 %
+   * - tt, 2.5 V, k 0.3
+     -
+     -
+     - -19.0 %
+     - -19.4 %
+     - 92.9 %
+   * - tt, 3.3 V, k 0.05
+     - 28
+     - -15.7 %
+     - -15.6 %
+     - -16.0 %
+     - 90.8 %
+   * - tt, 3.3 V, k 0.09
+     -
+     -
+     - -14.4 %
+     - -14.5 %
+     -
+   * - tt, 3.3 V, k 0.12
+     - 24
+     - -14.3 %
+     - -14.4 %
+     - -14.6 %
+     - 94.3 %
+   * - tt, 3.3 V, k 0.3
+     - 18
+     - -15.3 %
+     - -15.3 %
+     - -15.5 %
+     - 92.8 %
+   * - ss_hot, 2.5 V, k 0.05
+     - none
+     - 19.8 %
+     - 2.6 %
+     - -2.2 %
+     - 86.9 %
+   * - ss_hot, 2.5 V, k 0.09
+     -
+     -
+     - 47.7 %
+     - 44.3 %
+     -
+   * - ss_hot, 2.5 V, k 0.12
+     -
+     -
+     - -5.2 %
+     - -5.5 %
+     - 92.7 %
+   * - ss_hot, 2.5 V, k 0.3
+     -
+     -
+     - -16.6 %
+     - -17.0 %
+     - 92.5 %
+   * - ss_hot, 3.3 V, k 0.05
+     - 36
+     - -12.9 %
+     - -12.2 %
+     - -12.6 %
+     - 88.3 %
+   * - ss_hot, 3.3 V, k 0.09
+     -
+     -
+     - -10.1 %
+     - -10.3 %
+     -
+   * - ss_hot, 3.3 V, k 0.12
+     - 32
+     - -11.0 %
+     - -11.1 %
+     - -11.3 %
+     - 93.2 %
+   * - ss_hot, 3.3 V, k 0.3
+     - 22
+     - -13.6 %
+     - -13.5 %
+     - -13.7 %
+     - 92.5 %
+   * - ff_cold, 2.5 V, k 0.05
+     - none
+     - 98.4 %
+     - 98.9 %
+     - 99.3 %
+     - 91.2 %
+   * - ff_cold, 2.5 V, k 0.09
+     -
+     -
+     - 97.6 %
+     - 58.2 %
+     -
+   * - ff_cold, 2.5 V, k 0.12
+     -
+     -
+     - 74.6 %
+     - 66.4 %
+     - 94.5 %
+   * - ff_cold, 2.5 V, k 0.3
+     -
+     -
+     - -13.7 %
+     - -19.6 %
+     - 92.9 %
+   * - ff_cold, 3.3 V, k 0.05
+     - none
+     - 95.4 %
+     - 96.4 %
+     - 96.3 %
+     - 92.0 %
+   * - ff_cold, 3.3 V, k 0.09
+     -
+     -
+     - 82.6 %
+     - 80.9 %
+     -
+   * - ff_cold, 3.3 V, k 0.12
+     - none
+     - 59.7 %
+     - 59.1 %
+     - 59.5 %
+     - 94.8 %
+   * - ff_cold, 3.3 V, k 0.3
+     - 15
+     - 5.3 %
+     - 7.2 %
+     - 4.9 %
+     - 92.7 %
+
+Every row that held on 580983c still holds: efficiency lies between 86.9 %
+(ss_hot, 2.5 V, k 0.05) and 94.8 %, shoot-through below 0.03 %, the
+controller draws 99 uA to 202 uA and the duty at the maximum delay is 0.471
+to 0.488. Where the loop settles, at tt, at ss_hot 3.3 V and at ss_hot
+2.5 V, k 0.12 and 0.3, the drain moved by 0.1 to 0.4 point. Lock came in the
+same cycle at tt and ss_hot 3.3 V, one cycle earlier at ff_cold, 3.3 V,
+k 0.3, and three cycles earlier at tt, 2.5 V, k 0.05 (34 against 37). Where the
+loop is in the limit cycle of finding 25 or still settling after 40 cycles,
+the figures moved by more: ff_cold, 3.3 V, k 0.3 from 4.9 % to 7.2 %, and
+ss_hot, 2.5 V, k 0.05 from -2.2 % to 2.6 %, both still inside the limit,
+and ff_cold, 2.5 V, k 0.12 from 66.4 % to 74.6 % and ss_hot, 2.5 V, k 0.09
+from 44.3 % to 47.7 %, both failing before and after. ``loopstep`` reads
+f_u = 1864 kHz at tt, 3.3 V, k 0.12 against 1711 kHz.
+
+The planted faults gave the following. ``pump_output_open`` fails LVS and
+``vcdl_spacing`` fails DRC, as before. ``vcdl_stage_dropped`` reads 99.7 % at
+ff_cold, 2.5 V, k 0.3 against -13.7 % clean. ``lock_flipflop`` reads 13.2 %
+at zvs_reset_tt against -14.3 % clean, a margin of 3.2 points where 580983c
+had 0.7. ``pmos_halved`` reads 81.7 % against 86.9 % clean and stays a
+listed miss.
+
+The 8-core and 2-core ``.ci/run`` of 7122832 (2026-12-21, clean clones
+with an empty HOME, after the machine had restarted on a slower host) ran
+the same benches on the same layout but ``start`` at ff_cold, 2.5 V at the
+default charge tolerance. Where the loop settles, their figures lie within
+0.55 point of vds_on_pct and 0.05 point of efficiency of the table above,
+and lock came in the same cycle but at tt, 2.5 V, k 0.05 (37 in both
+against 34) and ff_cold, 3.3 V, k 0.3 (16 against 15). Where the loop is in
+the limit cycle or still settling, the drain moved by up to 22 points:
+``start`` at ss_hot, 2.5 V, k 0.05 read 42.0 % and 42.2 % against 19.8 %,
+``settle`` at ff_cold, 2.5 V, k 0.3 -18.5 % and -16.6 % against -13.7 %,
+and ``start`` at ff_cold, 3.3 V, k 0.05 97.7 % and 95.7 % against 95.4 %.
+No row changed its verdict. ``loopstep`` read f_u = 1608 kHz and
+1739 kHz against 1864 kHz, and ``lock_flipflop`` was caught at 13.4 % and
+12.6 %. The two runs of 7122832 differ because Magic named the wiring
+nodes in another order in each extraction (the same resistor and capacitor
+values and the same counts on every net, other terminals on each name),
+and ngspice orders its matrix by the netlist. In the 2-core run ``start``
+at ff_cold, 2.5 V, k 0.05 stopped at 1.89 us on a timestep too small, so
+that point keeps 1e-15 C again (``doc/budget.md`` section 5). Two runs of
+one netlist gave the same figures to the last digit (``settle`` at tt,
+3.3 V, k 0.12 for 12 cycles, the drain drawing of ``doc/budget.md``
+section 3), so figures in the limit cycle and in an unsettled window
+follow the extraction's node order, and only the settled points compare.
+
+11 Findings of the fourth review
+===============================
+
+The fourth review timed the whole run past CI's 60 minutes with other work
+beside it, ranked the nets of the extracted ``ccbridge`` by what merging
+each saved, and blamed one controller ground node for the tight charge
+tolerance. The rows below record what was done about each finding and the
+run that covers it. The figures are in ``doc/budget.md`` sections 3, 5 and
+6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 33
+     - The wiring is about half of each time point's cost, and the ground
+       costs most.
+     - The cost is the sparse factorization that ngspice repeats at every
+       iteration: how many nodes the nets keep (every device terminal and
+       the nodes of each net's wiring capacitors) and how densely the
+       devices, the capacitors and the reduced wiring join them, not the
+       count of resistors. Two ground drawings closer to a tree were tried
+       and not kept: the controller's ties on lines of their own (VSS 522
+       resistors on 100 nodes against 553, VDDC 92 against 124, but every
+       ``uic`` run at 3.3 V stopped, since the well lagged the supply step
+       behind one join 400 um away) and the VSS rows of the two NMOS apart
+       (1279 on 124). The bridge's part of VSS is a mesh by need: every
+       stripe reaches all 25 source rows. The drains are drawn alike but
+       do not extract alike; three drawings put the high count on either
+       side, so it comes from how the extraction reduces a mesh, not from
+       a difference between the halves. The one drawing that kept them
+       within 1.3 % cost 15 % more per cycle of ``settle`` and was not
+       kept. The ground keeps 5.5 resistors a node against the 2 asked,
+       and TX1 and TX2 are not within 10 %.
+     - ``make ground`` with ``checks/ground.tcl`` (resistors and nodes of
+       every net of both cells) and ``tests/ground.test`` (the counts and
+       ratios of a hand netlist, a resistor across two nets refused);
+       ``benches/study/net_rank.sh`` and ``benches/study/merge_nets.tcl``
+       with ``benches/study/net_rank.tab``, three rounds on the kept
+       layout; the attempts of ``doc/budget.md`` section 3. Open as
+       ``miss:ground_tree``, ``miss:drains_alike`` and
+       ``miss:cost_per_cycle``.
+   * - 34
+     - One controller ground node stops the solver at the default
+       tolerance.
+     - The node is not the cause. It is the first node of the extracted
+       netlist, and ngspice names the first node of its list that fails
+       the convergence test: with its device written last in the netlist
+       text the same stop named the new first node, with the device's
+       drain and source exchanged it named the other terminal, and with
+       the device replaced by a resistor it still named the node. Every
+       point of every closed-loop bench runs at the default tolerance but
+       ``start`` at ff_cold, where the run from reset stopped at 3.3 V,
+       k 0.05 and 0.3, and in one of two runs at 2.5 V, k 0.05, and keeps
+       1e-15 C.
+     - The 8-core ``.ci/run`` of 0ebc71d and the 2-core one of 7122832
+       (section 10) (every other point ran to its
+       end at the default tolerance); the three attempts of
+       ``doc/budget.md`` section 5 (the inverter's leaf mirrored, the ties
+       on lines of their own, twelve solver settings), open as
+       ``miss:start_ff_cold_tolerance``; ``benches/study/solver_check.sh``
+       with ``benches/study/solver_check.tab``: at tt, 3.3 V, k 0.12 the
+       benches lie within 0.005 point of efficiency and 0.48 point of
+       vds_on_pct of a fine run, while at ss_hot, 2.5 V, k 0.05, not
+       settled after 40 cycles, ``settle`` reads 2.6 % against 23.9 %.
+   * - 35
+     - The cost per cycle has a floor above the plan's ceiling.
+     - The goal is 5 s per cycle, measured alone at the costliest point.
+       With every wiring node merged the ``settle`` deck at tt costs
+       4.8 s per cycle in the ranking of ``benches/study/net_rank.tab``
+       (seven runs at once) and 4.2 s alone, so the floor leaves little
+       room under the goal.
+     - ``benches/study/cost_loop.sh`` with ``benches/study/cost_loop.tab``.
+       The goal is not met and stands as ``miss:cost_per_cycle``.
+   * - 38
+     - The budget counted a cost per cycle that no run had reached.
+     - ``doc/budget.md`` section 6 counts the run as measured: the
+       closed-loop runs of 0ebc71d took 230 core-minutes eight at a time,
+       those of 7122832 267 on the slower host after a restart.
+     - The 8-core ``.ci/run`` of 0ebc71d and the 8-core and 2-core
+       ``.ci/run`` of 7122832 in ``doc/budget.md``
+       section 6.
+   * - 39
+     - On two cores the run passes the machine's own limit.
+     - Measured, not met: the levers left are drains that keep fewer nodes,
+       the trapezoidal rule once the controller repair has settled the
+       loop at ff_cold, and the shorter windows of that repair.
+     - The 2-core ``.ci/run`` of 7122832; ``miss:ci_time_2_cores``.

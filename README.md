@@ -9,7 +9,7 @@ The bridge follows "A Reconfigurable Cross-Connected Wireless-Power Transceiver 
 Two commands build and check the design from the default spec `specs/tx100mw.spec`:
 
     make          # sizes the spec, draws the leaves, tiles bridge and ccbridge, writes their netlists
-    make test     # tests, the tank check, signoff run signoff/txstage.toml, the prediction check
+    make test     # tests and the tank check beside signoff run signoff/txstage.toml, then the prediction check
 
 `make SPEC=specs/other.spec` sizes another spec. Every built file follows the spec of the last build, so switching SPEC, or coming back to one, rebuilds what depends on it. `make test JOBS=2` passes `-j 2` to `signoff run`, for a machine with fewer cores to share. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`), of the bridge's large-signal transition charge (`char/qtrans.tab`), of the controller's VCDL stage (`char/vcdl.tab`) and of its pump and logic delays (`char/logic.tab`), whose tables are committed in `char/`. `tclsh char/run.tcl NAME` reruns one of them.
 
@@ -50,8 +50,8 @@ The files are arranged as follows.
 | `specs/` | spec files, one `key value` a line in SI units |
 | `cells/` | leaf schematics (the power stripes, the controller's gates, VCDL stage, pump, bias, C_F unit and gate buffer, and `ctrl.spice`, the controller as leaf instances), and the Magic Tcl and KLayout Python that draw them (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
-| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle) with their tables |
-| `checks/` | the project's own checks: the tank check (an ngspice .ac of the bench tank at 26 couplings, Im(Z_EQ) > 0 and Q_max / Q_need of at least the charge margin), the prediction check, and the ground measure (`make ground`: the wiring resistors of each net of the extracted `ccbridge` and the resistance from each power NMOS source to the VSS pin) |
+| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` or of the last sign-off run (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle, solver settings, ground jitter, and the ranking of the nets by what merging each saves) with their tables |
+| `checks/` | the project's own checks: the tank check (an ngspice .ac of the bench tank at 26 couplings, Im(Z_EQ) > 0 and Q_max / Q_need of at least the charge margin), the prediction check, and the ground measure (`make ground`: the wiring resistors and nodes of every net of the extracted `bridge` and `ccbridge`, and the resistance from each power NMOS source to the VSS pin) |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
 | `tests/` | tcltest suites, `tests/cases/` for own inputs, `tests/faults/` for the patches of the planted faults |
 | `doc/` | design review table, controller study and simulation budget |

@@ -7,9 +7,9 @@ The bridge of the reference spec has two PMOS switches of 10 stripes and two NMO
 | Item | Count |
 |---|---|
 | MOS devices | 36, one a gate stripe (20 PMOS, 16 NMOS) |
-| wiring resistors | 5272 |
+| wiring resistors | 2935 (5272 on 6ce2ca7, before the ground was drawn as a tree, section 3) |
 | wiring capacitors | 64 |
-| wiring capacitance | 3.37 pF |
+| wiring capacitance | 3.34 pF |
 
 With 6 NMOS stripes the first landing had 999 wiring resistors. The two more stripes of each NMOS switch took Magic's resistance extraction past its threshold on the drain and ground nets, which now carry about 1000 to 2200 resistors each, most of them the diffusion between the contacts. The cost per cycle stayed within the plan.
 
@@ -24,10 +24,10 @@ The cost per simulated cycle was measured on the `bridge_open` deck that `signof
 | MOS devices | 135, of which 99 in the controller (53 NMOS, 46 PMOS, gate buffers included) and 36 in the bridge |
 | rppd segments | 29, the serpentines of the pump bias and of the two VCDL stages (5 resistors in the schematic) |
 | cap_cmim | 18, the 16 units of C_F and the two VCDL stage capacitors |
-| wiring resistors | 8054, of them 5908 on VSS (10061 and 7886 before the controller's own ground run) |
-| wiring capacitors | 1918 |
+| wiring resistors | 3188, of them 553 on VSS (8054 and 5908 on 6ce2ca7, before the ground was drawn as a tree, section 3) |
+| wiring capacitors | 1923 |
 
-The controller holds 99 MOS devices against the 100 of the plan. The cost per cycle was measured on the `maxdelay` deck at tt, 3.3 V, k = 0.12, which `benches/study/cost_check.sh` copies from `signoff sim` and reruns with ngspice on one thread with KLU, one run at a time, in three rounds with the `bridge_open` deck of section 1 as the reference. The deck runs from `uic` with Gear integration at the bench's print step of T/200 (section 4). The table gives the transient analysis time of each round (`benches/study/cost_check.tab`, run with up to four other runs of the project on the machine).
+The controller holds 99 MOS devices against the 100 of the plan. The cost per cycle was measured on the `maxdelay` deck at tt, 3.3 V, k = 0.12, which `benches/study/cost_check.sh` copies from `signoff sim` and reruns with ngspice on one thread with KLU, one run at a time, in three rounds with the `bridge_open` deck of section 1 as the reference. The deck runs from `uic` with Gear integration at the bench's print step of T/200 (section 5). The table gives the transient analysis time of each round (`benches/study/cost_check.tab`, run with up to four other runs of the project on the machine).
 
 | Deck | Seconds, rounds 1 to 3 | Seconds per cycle |
 |---|---|---|
@@ -37,7 +37,7 @@ The controller holds 99 MOS devices against the 100 of the plan. The cost per cy
 | `maxdelay`, trapezoidal, 6 cycles | 12.0, 12.4, 15.4 | 2.0 to 2.6 |
 | `maxdelay`, trapezoidal, 12 cycles | 39.5, 25.2, 32.4 | 2.1 to 3.3 |
 
-The reference ran in 15.2 s to 21.9 s against 15.0 s when section 1 was written, so the machine ran at up to 1.5 times its earlier time during round 2. Gear takes 410 time points a cycle against 305 for the trapezoidal rule, and cycles 7 to 12 cost more than the first six with the same count of points. As the benches run, the extracted `ccbridge` costs 3.7 s to 4.0 s per cycle over 12 cycles, against the 3.5 s target of the plan and just under 4 s. The trapezoidal rule would cost about 2.7 s, but it stopped on a timestep too small at ff_cold 2.5 V (section 4). In runs by hand of the same decks, a trapezoidal rule with `xmu` of 0.3 ran that point but stopped the same way over 12 cycles at tt, and Gear with `maxord` of 3 took the same 4916 points, so the benches keep Gear at its defaults. The rounds were run before the controller got its own ground run (design review, section 6, finding 24), which took the wiring resistors from 10061 to 8054 and those of VSS from 7886 to 5908.
+The reference ran in 15.2 s to 21.9 s against 15.0 s when section 1 was written, so the machine ran at up to 1.5 times its earlier time during round 2. Gear takes 410 time points a cycle against 305 for the trapezoidal rule, and cycles 7 to 12 cost more than the first six with the same count of points. As the benches run, the extracted `ccbridge` costs 3.7 s to 4.0 s per cycle over 12 cycles, against the 3.5 s target of the plan and just under 4 s. The trapezoidal rule would cost about 2.7 s, but it stopped on a timestep too small at ff_cold 2.5 V (section 5). In runs by hand of the same decks, a trapezoidal rule with `xmu` of 0.3 ran that point but stopped the same way over 12 cycles at tt, and Gear with `maxord` of 3 took the same 4916 points, so the benches keep Gear. The rounds were run before the controller got its own ground run (design review, section 6, finding 24), which took the wiring resistors from 10061 to 8054 and those of VSS from 7886 to 5908.
 
 Most of each solver iteration goes into the wiring resistors, not the devices. At T/1000 over 3 cycles the iteration count stayed at about 8000 for each of the following variants of the netlist, run three at a time while the machine ran slow.
 
@@ -49,9 +49,84 @@ Most of each solver iteration goes into the wiring resistors, not the devices. A
 | every VSS node merged | 24.4 |
 | every wiring resistor merged | 13.0 |
 
-The VSS network of the extracted netlist kept 213 nodes, 142 of them in the bridge, joined by 7886 resistors, nearly every pair of the bridge's VSS nodes; with the controller's own ground run it keeps 174 nodes on 5908 resistors. The bridge alone keeps 69 VSS nodes on 2154 resistors. A layout that joins the controller's ground to the bridge's with fewer retained nodes is the first lever if the closed-loop benches need a finer step. Fewer devices would gain little, since the devices alone cost about a quarter of each iteration.
+The VSS network of the extracted netlist kept 213 nodes, 142 of them in the bridge, joined by 7886 resistors, nearly every pair of the bridge's VSS nodes; with the controller's own ground run it kept 174 nodes on 5908 resistors. The bridge alone kept 69 VSS nodes on 2154 resistors. These measurements led to the ground of section 3.
 
-## 3 What set the bridge's cost
+## 3 Ground and wiring
+
+The ground of `ccbridge` is drawn as follows since 580983c.
+
+| Part | Drawn as |
+|---|---|
+| source strap of a power stripe | metal1, cut halfway between two contacts at the middle of every drain row between two source rows, so that each piece reaches one source row through one via stack |
+| butted tie under the strap | cut at the same places, 0.4 um of source diffusion across each gap |
+| drain rows | one set of metal6 rows for each switch, so that no row joins the drains of two switches |
+| VSS pin of `ccbridge` | on the stack where the two ground runs of the controller meet the bridge's VSS column, so that the controller's ground joins the bridge's only at the pin |
+
+`make ground` extracts both cells and runs `checks/ground.tcl` on each, which prints the wiring resistors and nodes of every net and the resistance from each power NMOS source to the VSS pin. The table gives the nets of ten or more resistors as built (`make ground` on 0ebc71d, 2026-12-21).
+
+| Net | `bridge` resistors | nodes | `ccbridge` resistors | nodes |
+|---|---|---|---|---|
+| TX1 | 2074 | 71 | 1736 | 73 |
+| VSS | 356 | 29 | 553 | 101 |
+| TX2 | 287 | 35 | 309 | 36 |
+| VDDC | | | 124 | 41 |
+| VDDP1, VDDP2, each | 66 | 12 | 66 | 12 |
+| NT1, NT2, each | 43 | 14 | 59 | 20 |
+| VDRV | | | 21 | 7 |
+| VCTRL1, VCTRL2 | | | 12, 11 | 10 |
+| xctrl_ntb1, xctrl_ntb2 | | | 11, 10 | 8 |
+| every net | 2935 | | 3188 | |
+
+The resistance from the 12 inner NMOS stripes to the pin is 298 mohm to 300 mohm, and 367 mohm to 371 mohm from the 4 outer ones, whose source strap is half as wide, in `ccbridge`. Most of it is the 400 um of the 11.7 um metal7 column. The ground bounce of the project's finding 24 stays down: `benches/study/jitter.sh` holds both loop filters at the predicted lock voltage for 12 cycles of the `settle` decks of the sign-off run and prints the spread of NT1's and NT2's falls against the clock from the third cycle on, 0.03 ns to 0.09 ns at six points (`benches/study/jitter.tab`), where the controller's ground shared with the gate buffers had given 13 ns.
+
+The extraction keeps every device terminal as a node of its own, and in these netlists the wiring capacitors of a net sit on at most four of its nodes (those of VSS on its pin). It reduces the rest of the wiring onto the kept nodes, and where many paths join the same kept nodes it leaves nearly every pair of them linked. Each power NMOS stripe keeps one source and one bulk node, and every stripe reaches all 25 source rows, so the 28 such nodes of the bridge are joined by 356 resistors, where 378 would join every pair. In the controller Magic draws the substrate as one node that the tie under the rail joins at every 4 um, and the well likewise on the supply rail, so VSS and VDDC keep about three resistors a node there.
+
+What the netlist costs follows from the sparse factorization that ngspice repeats at every iteration, and so from how many nodes the nets keep and how densely the devices, the wiring capacitors and the reduced wiring join them, not from the count of resistors as such: merging the drains removes 2045 of the 3188 resistors and saves about as much as merging the 553 of VSS. A profile of a 3-cycle run of that deck (`perf record` on ngspice, by hand on 2026-12-21) had about 30 % of its samples in the one inner loop that subtracts a scaled row in the sparse factorization, and about 20 % in the PSP model. `benches/study/net_rank.sh` reruns the `settle` deck of the sign-off run at tt, 3.3 V, k 0.12 for 12 cycles with one group of nets merged at a time in a copy of the netlist text, every variant of a round at once, each pinned to a core of its own. The merged netlists are studies and are never signed off. The table gives the run made right after the 8-core `.ci/run` of 7122832, from its deck, on cores 1 to 7 with the machine otherwise idle (`benches/study/net_rank.tab`). Seconds are those of the 12 cycles, the median of three rounds.
+
+| Merged | Wiring resistors removed | Rounds 1 to 3 | Median | Against none |
+|---|---|---|---|---|
+| none | 0 | 110.0, 122.7, 109.4 | 110.0 | |
+| VSS | 553 | 89.3, 93.6, 88.9 | 89.3 | -19 % |
+| TX1 and TX2 | 2045 | 90.3, 90.4, 94.3 | 90.4 | -18 % |
+| the controller's inner nets | 166 | 97.7, 94.1, 95.0 | 95.0 | -14 % |
+| NT1 and NT2 | 118 | 97.0, 109.4, 97.2 | 97.2 | -12 % |
+| VDDC, VDDP1, VDDP2, VDRV | 277 | 101.1, 103.4, 100.3 | 101.1 | -8 % |
+| every net | 3188 | 61.0, 57.9, 52.8 | 57.9 | -47 % |
+
+The rounds of one variant lie within 15 % of each other, and VSS and the drains, 1 % apart, are not told apart by them. The ground and the drains cost most, the controller's inner nets and the NMOS gate nets next. Merging every net saves 47 %, so the wiring is about half of each time point's cost, as the fourth review found; with every net merged the deck still took 4.8 s per cycle, seven runs at once on this machine, and 4.2 s alone (section 6).
+
+Three ways of drawing the ground closer to a tree were tried, each extracted with `signoff extract` and ranked the same way where it was kept long enough.
+
+| Drawing | VSS resistors and nodes, `ccbridge` | Outcome |
+|---|---|---|
+| the tree ground above, 580983c | 553 on 101 | kept; the ranking of the fourth review (VSS -25 %, the controller's inner nets -12 %, the supplies -6 %, the drains -5 %, every net -49 %) and the one above |
+| the controller's substrate and well ties on metal1 lines of their own outside the row, each joined to its rail at one place | 522 on 100; VDDC 92 on 41 against 124 | every `uic` run at 3.3 V (`settle`, `maxdelay`) stopped at its first step: the well, joined to VDDC at one end through 400 um of metal1, lagged the supply step, and the same netlist ran once the well was joined to VDDC by 0.1 ohm in its text. A well tied at one place 400 um away is also a poor tie against latch-up, so the drawing was not kept |
+| the VSS source rows of MN1 and MN2 apart, each joined to the column over its own half | 1279 on 124; the bridge alone 378 on 28, every pair joined | worse, not kept |
+
+The bridge's part of VSS is a mesh by need. A tree would have each stripe's source reach the ground at one place, so the stripe's current would run along up to 200 um of its 1.4 um metal1 strap, against at most 8 um to the nearest of the 25 source rows today. The rows stay, and the 28 source and bulk nodes keep nearly every pair joined. The ground keeps 5.5 resistors a node against the two that the sign-off budget issue asked for.
+
+The two halves of the bridge are drawn as mirror images, yet their drains do not extract alike. Three drawings of the drain rows gave the following, each extracted with `signoff extract`; two extractions of one drawing gave the same counts.
+
+| Drain rows | `bridge` TX1, TX2 | `ccbridge` TX1, TX2 |
+|---|---|---|
+| one set for each switch, the column over the nearer half of each (580983c, kept) | 2074, 287 | 1736, 309 |
+| the same, the column joined only over the last 3 um of each row | 1625, 1635 | 1762, 1740 |
+| one set across both switches of a drain | 1875, 1047 | 490, 1088 |
+
+The high count falls on either side from one drawing to the next, so it comes from how the extraction reduces a mesh, which a mirrored drawing does not steer, and not from a difference between the halves.
+
+The second drawing keeps the halves within 1.3 % of each other in both cells, but not as a tree: it keeps 3502 drain resistors in `ccbridge` against 2045, and its drain nodes 69 and 73 against 73 and 36. It was drawn again on 2026-12-21 (the via6 of each drain row cut to the 3 um at the row's end, in a copy of 7122832), extracted with `make ground`, which gave the counts of the table, and its `ccbridge` put in place of the extracted one in the `settle` decks of the 8-core run of 7122832, each run pinned to a core of its own beside the 2-core `.ci/run`:
+
+| `settle` deck | Kept drawing | Drains alike |
+|---|---|---|
+| tt, 3.3 V, k 0.12, 12 cycles, two rounds | 109.4 s, 118.0 s | 129.9 s, 130.8 s |
+| tt, 3.3 V, k 0.12, 40 cycles: vds_on_pct, efficiency | -14.36 %, 94.28 % | -14.37 %, 94.25 % |
+| ss_hot, 3.3 V, k 0.12, 40 cycles: vds_on_pct, efficiency | -11.01 %, 93.17 % | -10.96 %, 93.14 % |
+| ss_hot, 2.5 V, k 0.05, 40 cycles: vds_on_pct, efficiency | 1.7 %, 86.95 % | 16.0 %, 86.91 % |
+
+The kept drawing's figures are those of the 8-core run. The drawing that extracts alike costs 15 % more per cycle, against the sign-off budget issue's aim of a cheaper cycle, and loses 0.03 point of efficiency. At ss_hot, 2.5 V, k 0.05, where the loop has not settled after 40 cycles and a fine run of the kept drawing read 23.9 % (section 5), it reads past the limit of 10 %. It is not kept, and `miss:drains_alike` stays. Merging both drains saved 18 % in the ranking above, next to VSS, so the drains' wiring is worth drawing with fewer kept nodes rather than alike.
+
+## 4 What set the bridge's cost
 
 Three choices of the layout brought the cost under the 4 s per cycle of the plan. They were each measured on the full bridge of the first landing.
 
@@ -64,7 +139,7 @@ Three choices of the layout brought the cost under the 4 s per cycle of the plan
 
 The stacked straps coupled each drain to its neighbouring sources in five metals, which added about 5.8 pF to each drain node against about 9.7 pF of device capacitance. With contacts every 1 um, Magic's resistance extraction built a mesh of 5905 resistors in the substrate of the NMOS arrays. Three cycles on that netlist took 44 s, against 12.5 s with the substrate mesh removed by hand, so the mesh alone tripled the cost. One contact every 4 um adds well under 0.1 ohm to a switch of about 1 ohm.
 
-## 4 Print step
+## 5 Print step and tolerance
 
 In ngspice the print step of `.tran` also caps the internal step. `benches/study/step_check.sh` reruns the `bridge_open` decks of `signoff sim` at several print steps, on 8 cores at once, and compares them with T/2000. It was run twice, on the sizing before and after the transition-charge repair. The table gives the largest difference from T/2000 over the twelve points (tt, ss_hot, ff_cold; 2.5 V and 3.3 V; k 0.05 and 0.12) and the mean time of a 12-cycle run with 8 runs sharing the cores.
 
@@ -99,25 +174,70 @@ The closed-loop benches run at T/200 with Gear as well. `benches/study/loop_step
 
 Every figure of `settle` stays within 0.1 point of T/2000, and `start` locks in the same cycle at T/1000 with its drain 0.02 point apart. f_u moves by 5 %, within the 30 % of the prediction check, because the loop near lock dithers (design review, section 6, finding 25) and the two changes that give 1 - g are read in a limit cycle that the step size shifts.
 
-## 5 Runs in CI
+### Charge tolerance
 
-`bridge_open` runs at 18 points: tt, ss_hot and ff_cold, 2.5 V and 3.3 V, and k 0.05, 0.09 (the least Q_max / Q_need) and 0.12, each 12 cycles from the tank preset. At 1.25 s per cycle alone that is 4.5 core-minutes. `maxdelay` runs at 6 points of 6 cycles.
+The closed-loop benches run at ngspice's default charge tolerance of 1e-14 C, but `start` at ff_cold, which keeps 1e-15 C. At the default tolerance `start` stopped on a timestep too small at ff_cold, 3.3 V, k 0.05 (2.20 us) and k 0.3 (0.71 us) in a whole sign-off run of 2026-12-21 on this layout, and every other point of every closed-loop bench ran to its end.
 
-The closed-loop benches share their runs between rows: `start` runs 12 points of 60 cycles (lock and zvs_reset at 3.3 V and three couplings, lock_2v5 at 2.5 V and k 0.05), `settle` 24 points of 20 cycles (both supplies at k 0.05, 0.09, 0.12 and 0.3) and `loopstep` one point of 16 cycles. The planted faults add one rebuild, extraction and run each. The whole run of `signoff run signoff/txstage.toml` on 8 cores took the following on 2026-12-20, once with the six runs of `benches/study/loop_step.sh` beside it for 50 of its minutes, and once alone inside `.ci/run` on a clean clone.
+ngspice named the node `xdut.vss__label6xt33` in each such stop, the VSS terminal of the long NMOS of the clock's first delay inverter, which the fourth review took for the cause (finding 34). It is not. That terminal is the first node of the extracted netlist, and ngspice names the first node of its list that fails the convergence test. The following runs were made by hand on 2026-12-21 on copies of the sign-off decks: `start` at ff_cold, 3.3 V, k 0.3 for 20 cycles from reset, and `maxdelay` at tt, 3.3 V on the netlist of the ties' drawing of section 3, which stops at its first step. With that device written last in the netlist text, the `maxdelay` stop named the first terminal of the new first device. With the device's drain and source written the other way round, both decks named the other terminal. With the device replaced by a resistor (`maxdelay`), or its terminal joined to the pin by 0.5 ohm alone (`start`), they still named the node.
 
-| Part | Beside the study | In `.ci/run` |
-|---|---|---|
-| DRC, LVS and extraction of both cells | about 1 minute | 40 s |
-| spec rows, every bench and point | 45 minutes | 40 minutes |
-| faults, five entries | 15 minutes | 14.5 minutes |
-| whole run | 59 minutes | |
-| `.ci/run`, with the build, the tests and the tank check | | 55 minutes |
+Three attempts were made to run `start` at ff_cold at the default tolerance.
 
-`.ci/run` ends 5 minutes inside its 60-minute limit, so the budget has no room left for the mismatch bench (30 runs of 12 cycles) or the thermal sensor. The 60-cycle `start` runs set the spec stage: 12 of them on 8 cores make two waves, and in the run beside the study the first eight took 16 to 17 minutes. The levers, in order, are the closed-loop benches' charge tolerance (below), the controller's share of the VSS network (section 2), and a coarser step for `start` once a step check shows that lock and vds_on_pct hold.
+| Attempt | Outcome |
+|---|---|
+| the ground of that inverter drawn another way: its leaf mirrored, so that the extraction writes the device's terminals the other way round | k 0.05 ran 20 cycles, k 0.3 stopped at 0.56 us |
+| the controller's substrate and well ties on lines of their own (section 3) | k 0.05 ran, k 0.3 stopped at 1.90 us, and every `uic` run at 3.3 V stopped at its first step |
+| solver settings in the deck text, on the sign-off netlist or on one with that terminal's wiring cut to a single resistor: itl4 of 30 and 100, gmin of 1e-10, trtol of 3, maxord of 1, abstol of 1e-11, vntol of 1e-5, reltol of 7e-4 and 5e-4, chgtol of 5e-15 and 3e-15 | reltol of 5e-4 ran k 0.3 at 1.53 times the cost of `start` at tt, and maxord of 1 at about 3 times; every other setting stopped between 0.56 us and 2.5 us |
 
-The closed-loop runs cost more per cycle than the `maxdelay` deck of section 2, because of their charge tolerance of 1e-16 C (`benches/closed_loop.inc`). Without it `settle` stopped on a timestep too small at ff_cold, 3.3 V, k 0.3, and with it a 5-cycle run of that deck took about a third longer than one with 1 Gohm of shunt in place of the tighter tolerance.
+So the stop is a convergence failure of the whole circuit at the cold corner, which neither the ground's drawing nor the name that ngspice gives decides. Joining the controller's well or its substrate node to its pin by 0.1 ohm in the netlist text, which ran the `uic` runs of section 3, did not run it either (stops at 0.71 us and 1.52 us). `start` at ff_cold therefore keeps 1e-15 C at both supplies. At 2.5 V, k 0.05 it ran at the default tolerance by hand and in the 8-core run of 7122832, which tried it there, but it stopped at 1.89 us in the 2-core run of the same commit, whose extraction named the wiring nodes in another order (section 6). The tight tolerance costs 1.38 times the default over the first 20 cycles of `start` at tt (272.3 s against 196.8 s, each alone on one core, runs by hand of the sign-off deck on 2026-12-21).
 
-## 6 Studies outside CI
+### Fine runs
+
+`benches/study/solver_check.sh` ran the decks of the sign-off run of 0ebc71d as signed off, as a fine run (T/2000, T/1000 for `start`, and a charge tolerance of 1e-16 C), with trtol of 20 and with the trapezoidal rule, at five points (`benches/study/solver_check.tab`). At the settled point, tt, 3.3 V, k 0.12, `settle` lies within 0.005 point of efficiency, 0.001 point of shoot-through and 0.36 point of vds_on_pct of the fine run, and `start` locks in the same cycle with its drain 0.48 point apart, inside the bounds of 0.1 and 1 point. `loopstep` reads f_u 6 % above the fine run. Where the loop has not settled, the drain moves further. At ss_hot, 2.5 V, k 0.05, where it still falls after 40 cycles (design review, section 10), `settle` reads 2.6 % against 23.9 % in the fine run, so the zvs_2v5 row holds there at the bench's setting only. At ff_cold, 3.3 V, k 0.3, in the limit cycle, it reads 7.2 % against 4.6 %. Efficiency stays within 0.06 point of the fine run at every point. trtol of 20 stopped on a timestep too small at three of the five points, and the trapezoidal rule at two, where it also moved f_u by 35 % at tt, so neither is taken.
+
+## 6 Runs in CI
+
+`bridge_open` runs at 18 points of 12 cycles from the tank preset and `maxdelay` at 6 points of 6 cycles. The closed-loop benches share their runs between rows: `start` runs 12 points of 60 cycles from reset (lock and zvs_reset at 3.3 V and three couplings, lock_2v5 at 2.5 V and k 0.05), `settle` 24 points of 40 cycles (both supplies at k 0.05, 0.09, 0.12 and 0.3) and `loopstep` one point of 16 cycles. `settle` starts at the predicted lock voltage and needs 40 cycles at the corner of least loop gain (design review, section 10). The planted faults add one rebuild, extraction and run each, and run after the spec rows. `make test` runs the tests and the tank check beside `signoff run`.
+
+`.ci/run` ran on clean clones with an empty HOME on 2026-12-21: of 0ebc71d on the machine's 8 cores, and of 7122832, which ran `start` at ff_cold, 2.5 V at the default tolerance as well (since set back to 1e-15 C, section 5), on the 8 cores and then pinned to two of them (`taskset -c 0,1` with `JOBS=2`), the second with studies on the other six cores during its first half hour (`cost_loop.sh`, the drain drawing of section 3 and the merged netlist of section 3 alone, one run a core). Each ended green with SIGNOFF OPEN. A 2-core run of 0ebc71d was also made, but its log was lost when the machine restarted before it was read, and it is not counted. The 8-core run of 580983c, at a charge tolerance of 1e-15 C at every point, is given beside them.
+
+| Part, as `signoff` reports it | 580983c, 8 cores | 0ebc71d, 8 cores | 7122832, 8 cores | 7122832, 2 cores |
+|---|---|---|---|---|
+| DRC, LVS and extraction of both cells | 39 s, 12 s and 32 s | 61 s, 14 s and 43 s | 77 s, 18 s and 51 s | 194 s, 30 s and 148 s |
+| spec rows, every bench and point | 37.5 minutes | 34.1 minutes | 40.5 minutes | 132.8 minutes |
+| faults, five entries | 11.5 minutes | 10.2 minutes | 13.2 minutes | 11.7 minutes |
+| whole `.ci/run`, with the build, the tests and the tank check | 50.4 minutes | 44.5 minutes, 267 core-minutes | 53.9 minutes, 294 core-minutes | 144.7 minutes, 282 core-minutes |
+
+The runs of 7122832 were made after the machine had restarted, on a host whose processor reads 2.0 GHz, and every part of its 8-core run took longer than the same part of 0ebc71d, the DRC of the unchanged layout 1.26 times, so times compare within a column and not across the restart. Where the loop dithers the figures moved as well, and they moved between the two runs of 7122832 on the same host: `loopstep` at tt, 3.3 V, k 0.12 read f_u = 1864 kHz on 0ebc71d, and 1608 kHz and 1739 kHz in the two runs of 7122832. Magic names the wiring nodes of a net in another order from one extraction to the next. The netlists of the two runs of 7122832 hold the same resistor and capacitor values and the same counts on every net, but 3180 of their 5326 lines differ, with other device terminals on each node name. ngspice orders its matrix by the netlist, so where the loop has not settled the run follows that order, and `start` at ff_cold, 2.5 V, k 0.05 ran at the default tolerance in one run and stopped in the other. Two runs of one netlist gave the same figures to the last digit (section 3). The settled points of the three runs agree within 0.55 point of vds_on_pct and 0.05 point of efficiency, and no row changed its verdict. The design review, section 10, compares every point.
+
+In the 8-core run of 7122832 the runs of the spec stage took 285 minutes of wall time together, eight at a time: the 12 `start` runs 137 minutes (9.2 to 16.3 minutes each, the three longest those at ff_cold, 3.3 V and 1e-15 C), the 24 `settle` runs 130 minutes (4.5 to 6.1 minutes each), and `bridge_open`, `maxdelay` and `loopstep` 18 minutes. In the run of 0ebc71d the same runs took 245 minutes (`start` 117, `settle` 113). The default tolerance at ff_cold, 2.5 V took that `start` run from 11 minutes on 0ebc71d to 10.1 minutes on the slower host, but the lock_2v5 runs start last and still end the spec stage. The fault stage is the chain of `lock_flipflop`: its rebuild and extraction, then a 60-cycle `start` at tt.
+
+The 8-core run misses the 35 minutes that the sign-off budget issue set, by 9.5 minutes on 0ebc71d and 18.9 minutes on the slower host, and the 2-core run took 144.7 minutes, past CI's hard limit of 120 minutes by 24.7 and the specification's 60 by 84.7. Two cores ran each closed-loop run about as fast as one core alone (`start` at ff_cold, 3.3 V, k 0.05 in 858 s against 887 s alone in `cost_loop.sh` below), so the 2-core run is the sum of its runs split in two, with the fault stage after it. Both stand as `miss:` rows in `signoff/pending`.
+
+`benches/study/cost_loop.sh` takes the deck of each closed-loop bench at the point where it took longest in the 8-core run and runs it again alone, pinned to one core, against the goal of 5 s per simulated cycle of architecture sections 5.3 and 7 (`benches/study/cost_loop.tab`, which holds the run on 7122832; its version in 7122832 holds the one on 0ebc71d). Each ran on core 2 beside a 2-core `.ci/run` of the same commit.
+
+| Bench | Costliest point, 0ebc71d | Seconds a cycle, earlier host | Costliest point, 7122832 | Seconds a cycle, slower host |
+|---|---|---|---|---|
+| `start`, 60 cycles | ff_cold, 3.3 V, k 0.05, at 1e-15 C | 11.3 (678.4 s, 52214 time points) | the same | 14.8 (886.6 s, 51888 time points) |
+| `settle`, 40 cycles | ff_cold, 3.3 V, k 0.05 | 7.7 (307.9 s, 19578) | tt, 3.3 V, k 0.05 | 8.3 (333.5 s, 18999) |
+| `loopstep`, 16 cycles | tt, 3.3 V, k 0.12 | 7.6 (121.1 s, 7744) | the same | 8.4 (134.4 s, 7769) |
+
+Each rerun printed the figures of its sign-off run. None of the three reaches 5 s per cycle on either host, and `start` at ff_cold, which keeps the tight tolerance, takes 870 time points a cycle against 475 to 490 for `settle`. The slower host took 1.31 times as long for the same `start` deck and 1.11 times for `loopstep`. The goal stands as `miss:cost_per_cycle`.
+
+The following attempts were made to bring the time down. Each is recorded in the section named.
+
+| Attempt | Outcome |
+|---|---|
+| the ground drawn as a tree, 580983c (section 3) | per cycle about 1.6 times cheaper at the same solver setting |
+| trtol raised from 7 to 20 (section 5) | stopped on a timestep too small at three of five points |
+| the trapezoidal rule (section 5) | 30 % cheaper for `settle` at tt, but stopped at two of five points and moved f_u by 35 %; a lever once the controller repair has settled the loop |
+| the default charge tolerance (section 5) | `settle` 20 % cheaper in the whole run; `start` at ff_cold still needs 1e-15 C |
+| the controller's ties on lines of their own (section 3) | VSS 522 and VDDC 92 resistors against 553 and 124, but `uic` runs at 3.3 V stopped; not kept |
+| the drains drawn to extract alike (section 3) | one of three drawings keeps them within 1.3 %, but costs 15 % more per cycle; not kept |
+| the tests and the tank check beside `signoff run` | the 2 minutes of the tests off the run's length |
+
+What is left is the count of kept nodes that the devices and the wiring capacitors join, which section 3 ranks, and the windows. With every wiring node merged the `settle` deck at tt still cost 4.8 s per cycle in the ranking of section 3 (57.9 s for 12 cycles, seven runs at once on the slower host) and 4.2 s alone (50.7 s, pinned to a core of its own beside the 2-core `.ci/run`, against 103.9 s for the netlist as extracted), the floor that the devices set, which leaves little room under the goal of 5 s. The levers left are drains drawn to keep fewer nodes (merged, they saved 18 % in that ranking), the trapezoidal rule once the loop has settled, and the windows of the controller repair: a 20-cycle `settle` and a 40-cycle `start` take about 95 of the 230 core-minutes of closed-loop runs of 0ebc71d away, and about 110 of the 267 of 7122832.
+
+## 7 Studies outside CI
 
 | Study | Runs | Cycles a run | Wall time on 8 cores |
 |---|---|---|---|
@@ -127,3 +247,8 @@ The closed-loop runs cost more per cycle than the `maxdelay` deck of section 2, 
 | maxdelay print step (`benches/study/maxdelay_step.sh`), 4 points | 16 | 6 | about 12 minutes, 8 of them for four `signoff sim` extractions |
 | cost per cycle (`benches/study/cost_check.sh`), 3 rounds | 15 | 6 to 12 | about 10 minutes, one run at a time |
 | closed-loop print step (`benches/study/loop_step.sh`), 3 benches at one point | 6 | 16 to 60 | about 50 minutes, beside a whole sign-off run |
+| cost per cycle alone (`benches/study/cost_loop.sh`), the costliest point of 3 benches | 3 | 16 to 60 | about 18 minutes on one core, 23 on the slower host |
+| ranking of the nets (`benches/study/net_rank.sh`), 7 variants, 3 rounds | 21 | 12 | about 6 minutes on 7 cores, after the 8-core `.ci/run` of 7122832 |
+| solver settings and fine runs (`benches/study/solver_check.sh`), 5 points | 20 | 16 to 60 | about 30 minutes on 5 cores, beside the 2-core `.ci/run` of 0ebc71d |
+| gate jitter at a held VCTRL (`benches/study/jitter.sh`), 6 points | 6 | 12 | about 5 minutes on 5 cores |
+| the drains drawn alike against the kept drawing (section 3), by hand | 7 | 12 and 40 | about 10 minutes on 5 cores, with a build and `make ground`, beside the 2-core `.ci/run` |
