@@ -1200,6 +1200,9 @@ one netlist gave the same figures to the last digit (``settle`` at tt,
 3.3 V, k 0.12 for 12 cycles, the drain drawing of ``doc/budget.md``
 section 3), so figures in the limit cycle and in an unsettled window
 follow the extraction's node order, and only the settled points compare.
+The 8-core ``.ci/run`` of 273cf59, with that point back at 1e-15 C, ended
+green with SIGNOFF OPEN, no row changed its verdict, ``loopstep`` read
+f_u = 1734 kHz and ``lock_flipflop`` was caught at 12.5 %.
 
 11 Findings of the fourth review
 ===============================
@@ -1260,9 +1263,9 @@ run that covers it. The figures are in ``doc/budget.md`` sections 3, 5 and
        ``start`` at ff_cold, where the run from reset stopped at 3.3 V,
        k 0.05 and 0.3, and in one of two runs at 2.5 V, k 0.05, and keeps
        1e-15 C.
-     - The 8-core ``.ci/run`` of 0ebc71d and the 2-core one of 7122832
-       (section 10) (every other point ran to its
-       end at the default tolerance); the three attempts of
+     - The 8-core ``.ci/run`` of 0ebc71d, where every other point ran to
+       its end at the default tolerance, and the 2-core one of 7122832
+       (section 10); the three attempts of
        ``doc/budget.md`` section 5 (the inverter's leaf mirrored, the ties
        on lines of their own, twelve solver settings), open as
        ``miss:start_ff_cold_tolerance``; ``benches/study/solver_check.sh``

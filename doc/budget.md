@@ -211,7 +211,9 @@ The runs of 7122832 were made after the machine had restarted, on a host whose p
 
 In the 8-core run of 7122832 the runs of the spec stage took 285 minutes of wall time together, eight at a time: the 12 `start` runs 137 minutes (9.2 to 16.3 minutes each, the three longest those at ff_cold, 3.3 V and 1e-15 C), the 24 `settle` runs 130 minutes (4.5 to 6.1 minutes each), and `bridge_open`, `maxdelay` and `loopstep` 18 minutes. In the run of 0ebc71d the same runs took 245 minutes (`start` 117, `settle` 113). The default tolerance at ff_cold, 2.5 V took that `start` run from 11 minutes on 0ebc71d to 10.1 minutes on the slower host, but the lock_2v5 runs start last and still end the spec stage. The fault stage is the chain of `lock_flipflop`: its rebuild and extraction, then a 60-cycle `start` at tt.
 
-The 8-core run misses the 35 minutes that the sign-off budget issue set, by 9.5 minutes on 0ebc71d and 18.9 minutes on the slower host, and the 2-core run took 144.7 minutes, past CI's hard limit of 120 minutes by 24.7 and the specification's 60 by 84.7. Two cores ran each closed-loop run about as fast as one core alone (`start` at ff_cold, 3.3 V, k 0.05 in 858 s against 887 s alone in `cost_loop.sh` below), so the 2-core run is the sum of its runs split in two, with the fault stage after it. Both stand as `miss:` rows in `signoff/pending`.
+`.ci/run` of 273cf59, which sets `start` at ff_cold, 2.5 V back to 1e-15 C, ran once more on a clean clone with an empty HOME on the 8 cores of the slower host on 2026-12-21. It ended green with SIGNOFF OPEN in 50.3 minutes and 289 core-minutes (DRC, LVS and extraction 82 s, 18 s and 61 s, spec rows 38.5 minutes, faults 11.5 minutes). That `start` run took 13.0 minutes against 10.1 minutes at the default tolerance in the run of 7122832, and read 98.4 %. `loopstep` read f_u = 1734 kHz, and `lock_flipflop` was caught at 12.5 %.
+
+The 8-core run misses the 35 minutes that the sign-off budget issue set, by 9.5 minutes on 0ebc71d and by 18.9 and 15.3 minutes for 7122832 and 273cf59 on the slower host, and the 2-core run took 144.7 minutes, past CI's hard limit of 120 minutes by 24.7 and the specification's 60 by 84.7. Two cores ran each closed-loop run about as fast as one core alone (`start` at ff_cold, 3.3 V, k 0.05 in 858 s against 887 s alone in `cost_loop.sh` below), so the 2-core run is the sum of its runs split in two, with the fault stage after it. Both stand as `miss:` rows in `signoff/pending`.
 
 `benches/study/cost_loop.sh` takes the deck of each closed-loop bench at the point where it took longest in the 8-core run and runs it again alone, pinned to one core, against the goal of 5 s per simulated cycle of architecture sections 5.3 and 7 (`benches/study/cost_loop.tab`, which holds the run on 7122832; its version in 7122832 holds the one on 0ebc71d). Each ran on core 2 beside a 2-core `.ci/run` of the same commit.
 
