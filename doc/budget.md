@@ -105,7 +105,7 @@ Three ways of drawing the ground closer to a tree were tried, each extracted wit
 
 The bridge's part of VSS is a mesh by need. A tree would have each stripe's source reach the ground at one place, so the stripe's current would run along up to 200 um of its 1.4 um metal1 strap, against at most 8 um to the nearest of the 25 source rows today. The rows stay, and the 28 source and bulk nodes keep nearly every pair joined. The ground keeps 5.5 resistors a node against the two that the sign-off budget issue asked for.
 
-The two halves of the bridge are drawn as mirror images, yet their drains do not extract alike. Three drawings of the drain rows gave the following, each extracted with `signoff extract`; two extractions of one drawing gave the same counts.
+The two halves of the bridge are drawn as mirror images, yet their drains do not extract alike. Three drawings of the drain rows gave the following, each extracted with `signoff extract`. Two extractions of one drawing gave the same counts, though Magic named the nodes in another order each time (section 6).
 
 | Drain rows | `bridge` TX1, TX2 | `ccbridge` TX1, TX2 |
 |---|---|---|
@@ -176,7 +176,7 @@ Every figure of `settle` stays within 0.1 point of T/2000, and `start` locks in 
 
 ### Charge tolerance
 
-The closed-loop benches run at ngspice's default charge tolerance of 1e-14 C, but `start` at ff_cold, which keeps 1e-15 C. At the default tolerance `start` stopped on a timestep too small at ff_cold, 3.3 V, k 0.05 (2.20 us) and k 0.3 (0.71 us) in a whole sign-off run of 2026-12-21 on this layout, and every other point of every closed-loop bench ran to its end.
+The closed-loop benches run at ngspice's default charge tolerance of 1e-14 C, but `start` at ff_cold, which keeps 1e-15 C. At the default tolerance `start` stopped on a timestep too small at ff_cold, 3.3 V, k 0.05 (2.20 us) and k 0.3 (0.71 us) in a whole sign-off run of 2026-12-21 on this layout, and every other point of every closed-loop bench ran to its end in that run.
 
 ngspice named the node `xdut.vss__label6xt33` in each such stop, the VSS terminal of the long NMOS of the clock's first delay inverter, which the fourth review took for the cause (finding 34). It is not. That terminal is the first node of the extracted netlist, and ngspice names the first node of its list that fails the convergence test. The following runs were made by hand on 2026-12-21 on copies of the sign-off decks: `start` at ff_cold, 3.3 V, k 0.3 for 20 cycles from reset, and `maxdelay` at tt, 3.3 V on the netlist of the ties' drawing of section 3, which stops at its first step. With that device written last in the netlist text, the `maxdelay` stop named the first terminal of the new first device. With the device's drain and source written the other way round, both decks named the other terminal. With the device replaced by a resistor (`maxdelay`), or its terminal joined to the pin by 0.5 ohm alone (`start`), they still named the node.
 
@@ -213,7 +213,7 @@ In the 8-core run of 7122832 the runs of the spec stage took 285 minutes of wall
 
 `.ci/run` of 273cf59, which sets `start` at ff_cold, 2.5 V back to 1e-15 C, ran once more on a clean clone with an empty HOME on the 8 cores of the slower host on 2026-12-21. It ended green with SIGNOFF OPEN in 50.3 minutes and 289 core-minutes (DRC, LVS and extraction 82 s, 18 s and 61 s, spec rows 38.5 minutes, faults 11.5 minutes). That `start` run took 13.0 minutes against 10.1 minutes at the default tolerance in the run of 7122832, and read 98.4 %. `loopstep` read f_u = 1734 kHz, and `lock_flipflop` was caught at 12.5 %.
 
-The 8-core run misses the 35 minutes that the sign-off budget issue set, by 9.5 minutes on 0ebc71d and by 18.9 and 15.3 minutes for 7122832 and 273cf59 on the slower host, and the 2-core run took 144.7 minutes, past CI's hard limit of 120 minutes by 24.7 and the specification's 60 by 84.7. Two cores ran each closed-loop run about as fast as one core alone (`start` at ff_cold, 3.3 V, k 0.05 in 858 s against 887 s alone in `cost_loop.sh` below), so the 2-core run is the sum of its runs split in two, with the fault stage after it. Both stand as `miss:` rows in `signoff/pending`.
+The 8-core run misses the 35 minutes that the sign-off budget issue set, by 9.5 minutes on 0ebc71d and by 18.9 and 15.3 minutes for 7122832 and 273cf59 on the slower host, and the 2-core run took 144.7 minutes, past CI's hard limit of 120 minutes by 24.7 and the specification's 60 by 84.7. Both misses stand as `miss:` rows in `signoff/pending`. Two cores ran each closed-loop run about as fast as one core alone (`start` at ff_cold, 3.3 V, k 0.05 in 858 s against 887 s alone in `cost_loop.sh` below), so the 2-core run is the sum of its runs split in two, with the fault stage after it.
 
 `benches/study/cost_loop.sh` takes the deck of each closed-loop bench at the point where it took longest in the 8-core run and runs it again alone, pinned to one core, against the goal of 5 s per simulated cycle of architecture sections 5.3 and 7 (`benches/study/cost_loop.tab`, which holds the run on 7122832; its version in 7122832 holds the one on 0ebc71d). Each ran on core 2 beside a 2-core `.ci/run` of the same commit.
 
