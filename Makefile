@@ -35,7 +35,7 @@ $(STAMP): FORCE
 
 size: $(SIZING)
 
-$(SIZING) $(PARAMS) &: $(STAMP) $(SPEC) char/mos_hv.tab char/qtrans.tab char/vcdl.tab char/logic.tab \
+$(SIZING) $(PARAMS) &: $(STAMP) $(SPEC) char/mos_hv.tab char/qtrans.tab char/vcdl.tab char/logic.tab char/pump.tab benches/study/gpd.tab \
                       cells/pfinger.spice cells/nfinger.spice swadt/*.tcl
 	$(SWADT) size $(SPEC)
 

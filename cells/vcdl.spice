@@ -1,9 +1,11 @@
 * ============================================================================
 * vcdl.spice   current-starved VCDL stage, schematic
 * ============================================================================
-* Both resistors are drawn as serpentines of rppd segments.
+* Both resistors are drawn as serpentines of rppd segments. nb, the gate of
+* the diode MB and the starve mirror MT, is a pin: the half's pump mirrors
+* its current from it.
 
-.subckt vcdl ck vctrl xs VDD VSS
+.subckt vcdl ck vctrl xs nb VDD VSS
 XRL  VDD nb    VSS     rppd         w=1u  l=250u  b=0
 XMB  nb  nb    VSS VSS sg13_hv_nmos w=4u  l=2u    ng=1
 XMS  nb  vctrl sd  VSS sg13_hv_nmos w=4u  l=1u    ng=1

@@ -11,18 +11,17 @@ Charge pump, non-overlap and compensation delays of the controller
 
 VDD VDD 0 {vdd}
 
-* pump: bias as in the controller, UP and DN held on, VCTRL forced
-XRP VDD nb 0 rppd w=1u l={pump_rl} b=0
-XMB nb nb 0 0 sg13_hv_nmos w={pump_wb} l=2u ng=1
-XMM pb nb 0 0 sg13_hv_nmos w={pump_wn} l=2u ng=1
-XMP pb pb VDD VDD sg13_hv_pmos w={pump_wp} l=2u ng=1
+* pump: biased from a VCDL held at VCTRL = 0 V, as in reset, where its
+* current is largest; UP and DN held on, the output forced
+VC0 VC0 0 0
+XVB 0 XSB VC0 VDD 0 nb vcdl
 VUB UPB 0 0
 VDN DN 0 {vdd}
 VRB RSTB 0 0
 VCU CU 0 1
 VCD CD 0 1
-XPU UPB 0 CU RSTB pb nb VDD 0 pump
-XPD VDD DN CD RSTB pb nb VDD 0 pump
+XPU UPB 0 CU RSTB nb VDD 0 pump
+XPD VDD DN CD RSTB nb VDD 0 pump
 
 * clocks: the controller's chain with its NAND3 loads, and the sense
 * inverter of cells/inv_sense.spice with the detector's NAND2 and NOR3

@@ -14,6 +14,8 @@ namespace eval char {
                 libraries {mos res cap} table char/vcdl.tab}
         logic  {deck logic.sp  includes {benches/study/ctrl/ctrl_params.sp benches/study/ctrl/ctrl.spice}
                 libraries {mos res cap} table char/logic.tab}
+        pump   {deck pump.sp   includes {benches/study/ctrl/ctrl_params.sp benches/study/ctrl/ctrl.spice}
+                libraries {mos res cap} table char/pump.tab}
     }
     variable set       mos_hv
     variable deck      mos_hv.sp
@@ -42,6 +44,10 @@ namespace eval char {
     # grid of the transition charge deck
     variable shares    3
     variable densities 6
+
+    # control voltages of the pump deck: pump_points steps of pump_step_v
+    variable pump_points 21
+    variable pump_step   0.1
 
     # figures of the controller's logic deck
     variable logic {
@@ -81,6 +87,14 @@ proc char::names {{points 0}} {
     set names {}
     if {$set eq "logic"} {
         return $logic
+    }
+    if {$set eq "pump"} {
+        variable pump_points
+        set names {pump_step_v}
+        for {set point 0} {$point < $pump_points} {incr point} {
+            lappend names pump_up_ua_$point pump_dn_ua_$point
+        }
+        return $names
     }
     if {$set eq "vcdl"} {
         set names {vcdl_step_v vcdl_past_v}
@@ -346,6 +360,7 @@ proc char::write_table {path results} {
         qtrans {return [write_charge $path $results]}
         vcdl   {return [write_vcdl $path $results]}
         logic  {return [write_logic $path $results]}
+        pump   {return [write_pump $path $results]}
     }
     variable corners
     variable supplies
@@ -429,6 +444,37 @@ proc char::write_vcdl {path results} {
                 } else {
                     append line past
                 }
+                lappend lines $line
+            }
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc char::write_pump {path results} {
+    variable corners
+    variable supplies
+    variable pump_points
+    variable pump_step
+    set lines [banner "pump.tab   charge pump currents against the control voltage" \
+        "tclsh char/run.tcl pump"]
+    lappend lines "# The pump of benches/study/ctrl/ctrl.spice biased from its own VCDL, whose"
+    lappend lines "# control voltage is swept. up, dn: the UP and DN currents with the output at"
+    lappend lines "# half the supply."
+    lappend lines "# corner   vdd   vctrl_v  up_ua    dn_ua"
+    foreach {name section temperature} $corners {
+        foreach vdd $supplies {
+            set values [dict get $results $name $vdd]
+            if {abs([dict get $values pump_step_v] - $pump_step) > 1e-9} {
+                error "pump $name $vdd V: step [dict get $values pump_step_v] V, not $pump_step V"
+            }
+            for {set point 0} {$point < $pump_points} {incr point} {
+                set line "  [format %-9s $name][format %-6s $vdd]"
+                append line [format %-9.2f [expr {$point * $pump_step}]]
+                append line [format %-9.3f [dict get $values pump_up_ua_$point]]
+                append line [format %.3f [dict get $values pump_dn_ua_$point]]
                 lappend lines $line
             }
         }

@@ -126,9 +126,11 @@ built names the later work that covers it.
      - medium
      - npn13G2 from the kit's primitive library, EXTBlock over every rppd,
        resistors drawn with ``bar 0``.
-     - DRC of ``ccbridge`` in sign-off, which holds the pump bias's rppd
-       serpentine, its heads cut in squares as with ``bar 0`` and EXTBlock
-       added by ``cells/draw/extblock.py`` when the layout is written. DRC of tsense follows.
+     - DRC of ``ccbridge`` in sign-off, which holds the rppd serpentines of
+       both VCDLs, their heads cut in squares as with ``bar 0`` and EXTBlock
+       added by ``cells/draw/extblock.py`` when the layout is written (the
+       pump bias's serpentine went with the repair of section 12). DRC of
+       tsense follows.
    * - 9
      - Separate NMOS source pins and wide fingers break the latch-up rules.
      - A 20 um NMOS drawn by the generator failed LU.b, and a tie that cuts
@@ -1296,3 +1298,93 @@ run that covers it. The figures are in ``doc/budget.md`` sections 3, 5 and
        the trapezoidal rule once the controller repair has settled the
        loop at ff_cold, and the shorter windows of that repair.
      - The 2-core ``.ci/run`` of 7122832; ``miss:ci_time_2_cores``.
+
+12 Controller repair, part 1
+============================
+
+The controller repair took over findings 26, 30 and 32 of the third review
+and the mechanism at ss_hot, 2.5 V of the note after finding 39. Its study
+and figures are in ``doc/controller.md`` section 9. Unless a row names
+another run, the figures come from a whole ``signoff run`` of the working
+tree on 2026-12-21, before the commit that holds this section; the
+``.ci/run`` of that commit is named in ``doc/budget.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 26
+     - The loop gain at ff_cold exceeds 1, and one DN steps past the soft
+       side of the lock point.
+     - ``benches/study/mechanism.sh`` on the decks of b61fd36 confirmed
+       the period-three limit cycle at ff_cold, 3.3 V, k 0.05: an UP of
+       2.2 ns shortened the deadtime by 3.3 ns, and the DN of 3.7 ns to
+       4.1 ns that followed turned on at 85 % to 97 %. Each half's pump
+       now mirrors its own VCDL's starving current I_T, 2 I_T for UP and
+       1.25 I_T for DN, so K_VCDL I_up spreads 1.21 to 1 over the lock
+       points with the measured detector gain against 3.5 to 1 before.
+       swadt reads G_PD of UP and DN at every corner and supply from
+       ``benches/study/gpd.tab`` and sizes C_F, 17 squares, so that the
+       loop gain of UP lies within 0.25 to 0.5 at every lock point
+       (predicted 0.389 to 0.470); f_u reads 576 kHz against 592 kHz
+       predicted. Every point of ``settle`` and ``start`` turns on soft:
+       ff_cold, 3.3 V, k 0.05 reads -18.6 % (``settle``) and locks from
+       reset after 30 cycles at -18.9 %. The loop gain of DN is not held
+       in the band (predicted 0.232 to 0.459), since the detector's DN
+       gain spreads 3.4 to 1.
+     - ``benches/study/gpd.sh`` with ``gpd_runs.tab`` and ``gpd.tab``
+       (G_PD and loop gains at every corner and supply);
+       ``tests/loop.test`` (the band, both limits and both orders, the
+       pump and detector gain tables, a hand case of the whole sizing);
+       the zvs, zvs_2v5, zvs_least, zvs_2v5_least, zvs_reset and lock
+       rows, which left ``signoff/pending``. Open as
+       ``miss:loop_gain_dn_band``.
+   * - 30
+     - loopstep at other corners would start from the tt lock voltage.
+     - The gain study runs a ``loopstep`` deck at every corner and supply,
+       each from its own corner's predicted lock voltage and coupling,
+       with the step moved to cycle 13; VCTRL1 moved by at most 2.8 mV in
+       the cycle before the step, against a step of 18 mV to 27 mV.
+     - ``benches/study/gpd.sh`` and ``benches/study/gpd_runs.tab``.
+   * - 32
+     - A five-cycle read can miss the hard turn-on of a slower dither.
+     - ``settle`` reads the largest drain of the last 8 cycles (section 10).
+       The mechanism study shows every turn-on of a 40-cycle ``settle``
+       from cycle 10 at the points of greatest and least predicted loop
+       gain of UP (ss_hot, 3.3 V, k 0.05 and ff_cold, 2.5 V, k 0.3) and
+       at the two points that failed before: all soft at the first three
+       (-10.6 % to -22.0 %), and at ss_hot, 2.5 V, k 0.09 half 1 creeping
+       from 49.7 % at cycle 10 to 4.9 % to 5.2 % from cycle 33.
+     - ``benches/study/mechanism.tab`` (the repaired loop) and
+       ``benches/study/mechanism_b61fd36.tab`` (before).
+   * - note after 39
+     - At ss_hot, 2.5 V, k 0.09 one DN of a whole compensation delay
+       undoes three UPs and holds the deadtime too long.
+     - The mechanism table of b61fd36 confirmed it (three UPs of 2.1 ns to
+       3.7 ns, one DN of 9.5 ns, TX2 at 44 % to 60 % at every turn-on).
+       With the weaker DN the point reads 5.2 % and settles: the DNs of
+       9.7 ns and 7.6 ns of cycles 12 and 16 are the last ones of that
+       length, after which UPs of 0.3 ns to 2.2 ns move the deadtime
+       from 10.7 ns to 9.0 ns by cycle 33. Near the late edge the drain
+       rings back before NT2 rises and cuts UP short, so the loop creeps
+       there, and half 1 locks 1.4 ns later than half 2 at the same
+       point. A ``settle`` of 20 cycles, which reads cycles 13 to 20,
+       would read this point at 48 %, which the window of part 2 must
+       answer.
+     - ``settle`` at ss_hot, 2.5 V, k 0.09 (zvs_2v5_least);
+       ``benches/study/mechanism.tab``.
+
+The planted faults: ``pump_output_open`` fails LVS and ``vcdl_spacing``
+fails DRC, as before. ``pmos_halved`` reads 81.7 % against 87.0 % clean
+and stays a listed miss. ``lock_flipflop`` is no longer caught: with the
+weaker DN the start from reset still locks, after 45 cycles against 30,
+and zvs_reset_tt reads -13.8 % against -15.3 % clean (``miss:fault_lock_flipflop``;
+its aim is part 2's). ``vcdl_stage_dropped`` now keeps the stage drawn
+and takes it out of NT1's path, since the stage also biases its half's
+pump; removing it had left a layout whose loop filters overlap, which
+could not be extracted. A ``signoff sim settle`` of the patched tree read
+99.6 % at ff_cold, 2.5 V, k 0.3 against -20.9 % clean.

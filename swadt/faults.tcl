@@ -57,7 +57,7 @@ proc swadt::faults::pmos_halved {sizing table corner vdd k} {
 # bench can see, 10 cycles before its 60-cycle window ends, leaves the NMOS
 # switching hard, so zvs_reset then fails.
 
-proc swadt::faults::lock_cycles {sizing vcdl logic corner vdd k dn} {
+proc swadt::faults::lock_cycles {sizing vcdl logic pump corner vdd k dn} {
     set lock   [dict get $sizing spec]
     set entry  [point $sizing presets $corner $vdd $k]
     set target {}
@@ -72,7 +72,7 @@ proc swadt::faults::lock_cycles {sizing vcdl logic corner vdd k dn} {
     }
     set blocks [swadt::loop::entry $logic $corner $vdd]
     set t_cp   [dict get $blocks t_cp]
-    set i_cp   [expr {([dict get $blocks i_up] + [dict get $blocks i_dn]) / 2}]
+    set i_cp   [swadt::loop::entry $pump $corner $vdd]
     set stages [dict get $sizing vcdl_stages]
     set slack  [expr {max(0.0, [dict get $entry t_late] - [dict get $entry t_swing] - $t_cp)}]
     set period [expr {1.0 / [dict get $lock frequency]}]
@@ -88,10 +88,10 @@ proc swadt::faults::lock_cycles {sizing vcdl logic corner vdd k dn} {
     return $cycles
 }
 
-proc swadt::faults::lock_flipflop {sizing vcdl logic corner vdd k {window 50}} {
+proc swadt::faults::lock_flipflop {sizing vcdl logic pump corner vdd k {window 50}} {
     set t_cp    [dict get [swadt::loop::entry $logic $corner $vdd] t_cp]
-    set clean   [lock_cycles $sizing $vcdl $logic $corner $vdd $k 0.0]
-    set faulted [lock_cycles $sizing $vcdl $logic $corner $vdd $k $t_cp]
+    set clean   [lock_cycles $sizing $vcdl $logic $pump $corner $vdd $k 0.0]
+    set faulted [lock_cycles $sizing $vcdl $logic $pump $corner $vdd $k $t_cp]
     dict create fault lock_flipflop row zvs_reset corner $corner vdd $vdd k $k \
         figure lock_cycles limit "lock within $window cycles" \
         clean $clean faulted $faulted \
@@ -137,14 +137,14 @@ proc swadt::faults::unswung {deadtime swing} {
 # most past the start bench's window, and the dropped stage at the zvs_2v5
 # point where the drain is left highest.
 
-proc swadt::faults::predict {sizing table vcdl logic} {
+proc swadt::faults::predict {sizing table vcdl logic pump} {
     set spec [dict get $sizing spec]
     set result [list [pmos_halved $sizing $table ss_hot [dict get $spec vdd_min] [dict get $spec k_min]]]
 
     set best {}
     foreach corner $::swadt::chartable::corners {
         foreach k [list [dict get $spec k_min] [dict get $spec k_nom] [dict get $spec k_max]] {
-            set entry [lock_flipflop $sizing $vcdl $logic $corner [dict get $spec vdd_max] $k]
+            set entry [lock_flipflop $sizing $vcdl $logic $pump $corner [dict get $spec vdd_max] $k]
             if {[dict get $entry clean] eq "never"} {
                 continue
             }

@@ -5,12 +5,26 @@
 namespace eval swadt::loop {}
 
 set swadt::loop::margin      0.25        ;# V, lock voltage to each end of the pump range
+set swadt::loop::band        {0.25 0.5}  ;# least and greatest loop gain of UP per period
 set swadt::loop::stages_most 8
 set swadt::loop::unit_side   12e-6       ;# m, side of one cap_cmim square of C_F
 set swadt::loop::unit_area   1.5e-3      ;# F/m2, cap_cmim at typ
 set swadt::loop::columns     {i_up  i_dn  bottom   top   t_no1  t_no2  t_ckb  t_cp}
 set swadt::loop::headers     {up_ua dn_ua bottom_v top_v no1_ns no2_ns ckb_ns cp_ns}
 set swadt::loop::scales      {1e-6  1e-6  1.0      1.0   1e-9   1e-9   1e-9   1e-9}
+
+# A table of one row per corner and supply, refused if any is missing,
+# as {path rows}.
+proc swadt::loop::complete {path table} {
+    foreach corner $::swadt::chartable::corners {
+        foreach supply $::swadt::chartable::supplies {
+            if {![dict exists $table $corner $supply]} {
+                error "$path: missing row $corner $supply"
+            }
+        }
+    }
+    dict create path $path rows $table
+}
 
 # ----------------------------------------------------------------------------
 # Logic table
@@ -44,14 +58,7 @@ proc swadt::loop::read_logic {path} {
         }
         dict set table $corner $supply $values
     }
-    foreach corner $::swadt::chartable::corners {
-        foreach supply $::swadt::chartable::supplies {
-            if {![dict exists $table $corner $supply]} {
-                error "$path: missing row $corner $supply"
-            }
-        }
-    }
-    dict create path $path rows $table
+    complete $path $table
 }
 
 # ----------------------------------------------------------------------------
@@ -119,6 +126,102 @@ proc swadt::loop::read_vcdl {path} {
 }
 
 # ----------------------------------------------------------------------------
+# Pump table
+# ----------------------------------------------------------------------------
+# Rows are "corner vdd vctrl_v up_ua dn_ua": the UP and DN currents of a
+# pump biased from its own VCDL, against that VCDL's control voltage. Each
+# corner and supply needs at least two rows at distinct, rising control
+# voltages and positive currents. Kept as {vctrl up dn ...} in V and A.
+
+proc swadt::loop::read_pump {path} {
+    set found [dict create]
+    foreach row [swadt::chartable::rows $path "pump table" 5] {
+        lassign $row number corner supply fields
+        set where "$path:$number"
+        lassign $fields - - vctrl up dn
+        if {![regexp $::swadt::spec::number_pattern $vctrl] || $vctrl < 0} {
+            error "$where: vctrl_v: not a number of 0 V or more ($vctrl)"
+        }
+        foreach name {up dn} value [list $up $dn] {
+            if {![regexp $::swadt::spec::number_pattern $value] || $value <= 0} {
+                error "$where: ${name}_ua: not a positive number ($value)"
+            }
+        }
+        set curve {}
+        if {[dict exists $found $corner $supply]} {
+            set curve [dict get $found $corner $supply]
+            set last [lindex $curve end-2]
+            if {$vctrl <= $last} {
+                error "$where: $corner $supply V: VCTRL $vctrl V does not rise past $last V"
+            }
+        }
+        lappend curve [expr {double($vctrl)}] [expr {$up * 1e-6}] [expr {$dn * 1e-6}]
+        dict set found $corner $supply $curve
+    }
+    set table [dict create]
+    foreach corner $::swadt::chartable::corners {
+        foreach supply $::swadt::chartable::supplies {
+            if {![dict exists $found $corner $supply]} {
+                error "$path: no rows for $corner $supply V"
+            }
+            set curve [dict get $found $corner $supply]
+            if {[llength $curve] < 6} {
+                error "$path: $corner $supply V: fewer than two rows"
+            }
+            dict set table $corner $supply [dict create curve $curve]
+        }
+    }
+    dict create path $path rows $table
+}
+
+# UP and DN currents at a control voltage, linear between the rows. A
+# voltage outside the characterised rows is refused.
+proc swadt::loop::current {pump vctrl} {
+    set curve [dict get $pump curve]
+    if {$vctrl < [lindex $curve 0] - 1e-9 || $vctrl > [lindex $curve end-2] + 1e-9} {
+        error [format "VCTRL %.3f V lies outside the pump table's %.2f..%.2f V" \
+            $vctrl [lindex $curve 0] [lindex $curve end-2]]
+    }
+    foreach {v0 u0 d0} [lrange $curve 0 end-3] {v1 u1 d1} [lrange $curve 3 end] {
+        if {$vctrl <= $v1 + 1e-9} {
+            set fraction [expr {min(1.0, max(0.0, ($vctrl - $v0) / ($v1 - $v0)))}]
+            return [list [expr {$u0 + $fraction * ($u1 - $u0)}] [expr {$d0 + $fraction * ($d1 - $d0)}]]
+        }
+    }
+    lrange $curve end-1 end
+}
+
+# ----------------------------------------------------------------------------
+# Detector gain table
+# ----------------------------------------------------------------------------
+# Rows are "corner vdd g_pd_up g_pd_dn": the detector's gain G_PD, the
+# change of UP width per change of the VCDL delay, and the same of DN, at
+# each corner and supply, as characterised on the extracted loop
+# (benches/study/gpd.tab). Positive numbers, one row each.
+
+proc swadt::loop::read_gpd {path} {
+    set table [dict create]
+    set lines [dict create]
+    foreach row [swadt::chartable::rows $path "detector gain table" 4] {
+        lassign $row number corner supply fields
+        if {[dict exists $lines $corner $supply]} {
+            error "$path:$number: duplicate row $corner $supply,\
+                first on line [dict get $lines $corner $supply]"
+        }
+        dict set lines $corner $supply $number
+        set entry [dict create]
+        foreach name {g_pd_up g_pd_dn} key {g_pd g_pd_dn} value [lrange $fields 2 3] {
+            if {![regexp $::swadt::spec::number_pattern $value] || $value <= 0} {
+                error "$path:$number: $name: not a positive number ($value)"
+            }
+            dict set entry $key [expr {double($value)}]
+        }
+        dict set table $corner $supply $entry
+    }
+    complete $path $table
+}
+
+# ----------------------------------------------------------------------------
 # Rows at a corner and supply
 # ----------------------------------------------------------------------------
 # The supplies must be exactly the characterised ones, as for the switches.
@@ -178,15 +281,22 @@ proc swadt::loop::inverse {stage delay} {
     }
 }
 
-# Slope of the segment that holds VCTRL, in s/V, the upper one at a point.
+# Slope of the curve at VCTRL, in s/V: the change of the delay over
+# VCTRL +- half_step, clipped to the characterised curve, so that the slope
+# does not jump where the linear segments meet.
+set swadt::loop::half_step 0.025
+
 proc swadt::loop::slope {stage vctrl} {
+    variable half_step
     set curve [dict get $stage curve]
-    foreach {v0 d0} [lrange $curve 0 end-2] {v1 d1} [lrange $curve 2 end] {
-        if {$vctrl >= $v0 - 1e-9 && ($vctrl < $v1 - 1e-9 || $v1 == [lindex $curve end-1])} {
-            return [expr {($d1 - $d0) / ($v1 - $v0)}]
-        }
+    set first [lindex $curve 0]
+    set last  [lindex $curve end-1]
+    if {$vctrl < $first - 1e-9 || $vctrl > $last + 1e-9} {
+        error [format "VCTRL %.3f V lies outside the characterised curve" $vctrl]
     }
-    error [format "VCTRL %.3f V lies outside the characterised curve" $vctrl]
+    set low  [expr {max($first, $vctrl - $half_step)}]
+    set high [expr {min($last, $vctrl + $half_step)}]
+    expr {([lindex [delay $stage $high] 0] - [lindex [delay $stage $low] 0]) / ($high - $low)}
 }
 
 # ----------------------------------------------------------------------------
@@ -370,6 +480,52 @@ proc swadt::loop::filter {k_vcdl i_cp fu_ratio frequency} {
 }
 
 # ----------------------------------------------------------------------------
+# Band of the loop gain
+# ----------------------------------------------------------------------------
+# Each product is G_PD K_VCDL I_up or G_PD,DN K_VCDL I_dn at one lock point,
+# so that product over C_F is that point's loop gain of UP or of DN. From
+# the count of squares that the nominal sizing gives, squares are added
+# while the greatest gain lies above the band and taken off while the least
+# lies below it and one square fewer keeps the greatest inside. Products spread wider than the
+# band, or a count that still leaves a gain outside it, fail the sizing.
+# Returns the count of squares.
+
+proc swadt::loop::band {products units unit} {
+    variable band
+    lassign $band low high
+    if {[llength $products] == 0} {
+        error "band: no loop gain to place"
+    }
+    foreach product $products {
+        if {![string is double -strict $product] || $product <= 0} {
+            error "band: a product is not a positive number ($product)"
+        }
+    }
+    if {![string is integer -strict $units] || $units < 1 || $unit <= 0} {
+        error "band: $units squares of $unit F"
+    }
+    set most  [tcl::mathfunc::max {*}$products]
+    set least [tcl::mathfunc::min {*}$products]
+    if {$most / $least > $high / $low * (1 + 1e-9)} {
+        error [format "the loop gains spread %.2f to 1 over the corners and supplies,\
+            wider than the band of %.2f to %.2f" [expr {$most / $least}] $low $high]
+    }
+    while {$most / ($units * $unit) > $high} {
+        incr units
+    }
+    while {$units > 1 && $least / ($units * $unit) < $low
+            && $most / (($units - 1) * $unit) <= $high} {
+        incr units -1
+    }
+    if {$least / ($units * $unit) < $low} {
+        error [format "no whole count of squares keeps the loop gain within %.2f to %.2f:\
+            %d squares give %.3f to %.3f" $low $high $units [expr {$least / ($units * $unit)}] \
+            [expr {$most / ($units * $unit)}]]
+    }
+    return $units
+}
+
+# ----------------------------------------------------------------------------
 # Lock from reset
 # ----------------------------------------------------------------------------
 # Reset leaves VCTRL at 0 V and NT1 on for the VCDL's shortest delay, so
@@ -383,20 +539,34 @@ proc swadt::loop::filter {k_vcdl i_cp fu_ratio frequency} {
 # left past the lock point, t_late - t_swing - t_cp. Returns the cycles from
 # the release of RSTN. Without the lock flip-flop, each cycle in which the
 # drain returns before NT2 rises also ends in a DN of width dn, once NT2
-# pulls TX2 down again.
+# pulls TX2 down again. I_cp is a number, or a pump entry whose UP current
+# at each cycle's VCTRL is taken, since the pump follows its VCDL's bias.
+# Once the error is inside the window, UP is G_PD times the error, the
+# detector gain of the characterised table (1 when not given).
 
-proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {dn 0.0} {limit 1000}} {
-    foreach name {period lock_delay i_cp cf t_cp margin dn} {
+proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {dn 0.0} {limit 1000} {g_pd 1.0}} {
+    set pump {}
+    if {[llength $i_cp] > 1} {
+        if {[catch {dict get $i_cp curve}]} {
+            error "lock_time: i_cp is neither a number nor a pump entry ($i_cp)"
+        }
+        set pump $i_cp
+        set i_cp 1.0
+    }
+    foreach name {period lock_delay i_cp cf t_cp margin dn g_pd} {
         set value [set $name]
         if {![string is double -strict $value]} {
             error "lock_time: $name is not a number ($value)"
         }
     }
-    if {$period <= 0 || $i_cp <= 0 || $cf <= 0 || $margin < 0} {
-        error "lock_time: period, I_cp and C_F must be positive and the margin not negative"
+    if {$period <= 0 || $i_cp <= 0 || $cf <= 0 || $margin < 0 || $g_pd <= 0} {
+        error "lock_time: period, I_cp, C_F and G_PD must be positive and the margin not negative"
     }
     set vctrl [lindex [dict get $stage curve] 0]
     for {set cycle 0} {$cycle < $limit} {incr cycle} {
+        if {$pump ne ""} {
+            set i_cp [lindex [current $pump $vctrl] 0]
+        }
         set delay [lindex [delay $stage $vctrl] 0]
         set error [expr {$lock_delay - $delay}]
         if {$error <= $margin} {
@@ -407,7 +577,7 @@ proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {dn 0.0
             error [format "lock_time: the UP window closes at VCTRL %.3f V, %.2f ns short of lock" \
                 $vctrl [expr {$error * 1e9}]]
         }
-        set pulse [expr {$error > $window ? $window - $dn : $error}]
+        set pulse [expr {$g_pd * $error > $window ? $window - $dn : $g_pd * $error}]
         if {$pulse <= 0} {
             error [format "lock_time: VCTRL stalls at %.3f V, %.2f ns short of lock" \
                 $vctrl [expr {$error * 1e9}]]
@@ -420,11 +590,20 @@ proc swadt::loop::lock_time {stage period lock_delay i_cp cf t_cp margin {dn 0.0
 # ----------------------------------------------------------------------------
 # Whole loop sizing
 # ----------------------------------------------------------------------------
-# The lock of half 1 at tt, vdd_max and k_nom sets K_VCDL and I_cp, and so
-# C_F. Returns the keys that the size command adds to the sizing dict.
+# The lock of half 1 at tt, vdd_max and k_nom sets K_VCDL, the pump's UP
+# current there and the detector gain G_PD, and so C_F for fu_ratio. C_F is
+# then moved by whole squares until the loop gain of UP, G_PD K_VCDL I_up /
+# C_F, lies within the band at every lock point of every corner, supply,
+# coupling and half, each at its own lock voltage. The loop gain of DN,
+# G_PD,DN K_VCDL I_dn / C_F, is given beside it; the detector's DN gain
+# spreads too widely over the corners for one C_F to hold both (doc/
+# controller.md, section 9), so the report flags a DN gain outside the band
+# and the sizing does not place it. Returns the keys that the size command
+# adds to the sizing dict.
 
-proc swadt::loop::run {spec presets vcdl logic} {
+proc swadt::loop::run {spec presets vcdl logic pump gpd} {
     variable margin
+    variable band
     set points [lock_delays $spec $presets $logic]
     lassign [stage_count $vcdl $logic $points] stages short
     set locks  [locks $vcdl $logic $points $stages]
@@ -440,19 +619,62 @@ proc swadt::loop::run {spec presets vcdl logic} {
     if {$nominal eq ""} {
         error "no lock point of half 1 at tt, $top V, k_nom = [dict get $spec k_nom]"
     }
+
+    # gain products at every lock point
+    set gains {}
+    foreach lock $locks {
+        set corner [dict get $lock corner]
+        set vdd    [dict get $lock vdd]
+        set vctrl  [dict get $lock vctrl]
+        set k      [expr {$stages * [slope [entry $vcdl $corner $vdd] $vctrl]}]
+        if {[catch {current [entry $pump $corner $vdd] $vctrl} currents]} {
+            error "[name $lock]: $currents"
+        }
+        lassign $currents up dn
+        set g_pd   [dict get [entry $gpd $corner $vdd] g_pd]
+        set g_dn   [dict get [entry $gpd $corner $vdd] g_pd_dn]
+        lappend gains [dict merge $lock [dict create k_vcdl $k i_up $up i_dn $dn g_pd $g_pd \
+            product [expr {$g_pd * $k * $up}] product_dn [expr {$g_dn * $k * $dn}]]]
+    }
+
     set stage  [entry $vcdl tt $top]
     set k_vcdl [expr {$stages * [slope $stage [dict get $nominal vctrl]]}]
-    set blocks [entry $logic tt $top]
-    set i_cp   [expr {([dict get $blocks i_up] + [dict get $blocks i_dn]) / 2}]
-    set filter [filter $k_vcdl $i_cp [dict get $spec fu_ratio] [dict get $spec frequency]]
+    lassign [current [entry $pump tt $top] [dict get $nominal vctrl]] i_up i_dn
+    set g_pd   [dict get [entry $gpd tt $top] g_pd]
+    set filter [filter [expr {$g_pd * $k_vcdl}] $i_up [dict get $spec fu_ratio] [dict get $spec frequency]]
+    set units  [band [lmap gain $gains {dict get $gain product}] [dict get $filter units] \
+        [dict get $filter unit]]
+    set cf     [expr {$units * [dict get $filter unit]}]
+    set g      [expr {$g_pd * $k_vcdl * $i_up / $cf}]
+    lassign [bandwidth $g [dict get $spec frequency]] fu fu_discrete
 
     set rows {}
     foreach corner $::swadt::chartable::corners {
         foreach vdd [list [dict get $spec vdd_min] [dict get $spec vdd_max]] {
             set blocks [entry $logic $corner $vdd]
             lassign [reach $vcdl $logic $corner $vdd $stages] shortest longest known low high
+            set here {}
+            foreach gain $gains {
+                if {[dict get $gain corner] eq $corner && [dict get $gain vdd] == $vdd} {
+                    lappend here $gain
+                }
+            }
+            set g_up [lmap gain $here {expr {[dict get $gain product] / $cf}}]
+            set g_dn [lmap gain $here {expr {[dict get $gain product_dn] / $cf}}]
+            set step [lmap gain $here {expr {[dict get $gain k_vcdl] * [dict get $gain i_dn] \
+                * [dict get $blocks t_cp] / $cf}}]
             lappend rows [dict create corner $corner vdd $vdd \
-                i_cp    [expr {([dict get $blocks i_up] + [dict get $blocks i_dn]) / 2}] \
+                i_cp    [dict get $blocks i_up] \
+                i_reset_dn [dict get $blocks i_dn] \
+                i_up    [tcl::mathfunc::min {*}[lmap gain $here {dict get $gain i_up}]] \
+                i_up_high [tcl::mathfunc::max {*}[lmap gain $here {dict get $gain i_up}]] \
+                g_pd    [dict get [entry $gpd $corner $vdd] g_pd] \
+                g_pd_dn [dict get [entry $gpd $corner $vdd] g_pd_dn] \
+                g_low   [tcl::mathfunc::min {*}$g_up] \
+                g_high  [tcl::mathfunc::max {*}$g_up] \
+                g_dn_low [tcl::mathfunc::min {*}$g_dn] \
+                g_dn    [tcl::mathfunc::max {*}$g_dn] \
+                dn_step [tcl::mathfunc::max {*}$step] \
                 bottom  [dict get $blocks bottom] \
                 top     [dict get $blocks top] \
                 t_cp    [dict get $blocks t_cp] \
@@ -483,24 +705,34 @@ proc swadt::loop::run {spec presets vcdl logic} {
     set t_cp   [dict get [entry $logic tt $top] t_cp]
     set slack  [expr {max(0.0, [dict get $preset t_late] - [dict get $preset t_swing] - $t_cp)}]
     set cycles [lock_time $stage $period [expr {[dict get $nominal delay] / $stages}] \
-        $i_cp [dict get $filter cf] $t_cp [expr {$slack / $stages}]]
+        [entry $pump tt $top] $cf $t_cp [expr {$slack / $stages}] 0.0 1000 $g_pd]
     set predict [dict create corner tt vdd $top k [dict get $spec k_nom] \
-        lock_cycles $cycles fu_khz [expr {[dict get $filter fu_discrete] / 1e3}]]
+        lock_cycles $cycles fu_khz [expr {$fu_discrete / 1e3}]]
 
+    set all_up [lmap gain $gains {expr {[dict get $gain product] / $cf}}]
+    set all_dn [lmap gain $gains {expr {[dict get $gain product_dn] / $cf}}]
     dict create \
         vcdl_stages      $stages \
         vcdl_fewer       $short \
         loop_margin      $margin \
+        loop_band        $band \
         loop_lock_v      [dict get $nominal vctrl] \
         loop_k_vcdl      $k_vcdl \
-        loop_i_cp        $i_cp \
+        loop_i_cp        $i_up \
+        loop_i_dn        $i_dn \
+        loop_g_pd        $g_pd \
         loop_g_target    [dict get $filter g_target] \
         loop_cf_exact    [dict get $filter cf_exact] \
-        loop_cf_units    [dict get $filter units] \
-        loop_cf          [dict get $filter cf] \
-        loop_g           [dict get $filter g] \
-        loop_fu          [dict get $filter fu] \
-        loop_fu_discrete [dict get $filter fu_discrete] \
+        loop_cf_nominal  [dict get $filter units] \
+        loop_cf_units    $units \
+        loop_cf          $cf \
+        loop_g           $g \
+        loop_g_low       [tcl::mathfunc::min {*}$all_up] \
+        loop_g_high      [tcl::mathfunc::max {*}$all_up] \
+        loop_g_dn_low    [tcl::mathfunc::min {*}$all_dn] \
+        loop_g_dn_high   [tcl::mathfunc::max {*}$all_dn] \
+        loop_fu          $fu \
+        loop_fu_discrete $fu_discrete \
         loop_blocks      $rows \
         lock_points      $locks \
         loop_predict     $predict

@@ -20,6 +20,15 @@ proc swadt::report::budget_flags {sizing} {
                 $count fingers of fingers_max = $most"
         }
     }
+    if {[dict exists $sizing loop_g_dn_low]} {
+        lassign [dict get $sizing loop_band] low high
+        set least [dict get $sizing loop_g_dn_low]
+        set most  [dict get $sizing loop_g_dn_high]
+        if {$least < $low || $most > $high} {
+            lappend flags [format "the loop gain of DN, %.3f to %.3f over the lock points, leaves the\
+                band of %.2f to %.2f" $least $most $low $high]
+        }
+    }
     return $flags
 }
 
@@ -149,8 +158,10 @@ proc swadt::report::text {sizing spec_file table} {
     set fewer  [dict get $sizing vcdl_fewer]
     lappend parts "## Loop and VCDL" ""
     lappend parts "The loop filter is sized at the lock of half 1 at tt, [dict get $spec vdd_max] V,\
-        k [dict get $spec k_nom], and the VCDL stage count covers the lock delay at every point\
-        within the pump range less $margin V." ""
+        k [dict get $spec k_nom], for fu_ratio, and then moved by whole squares until the loop gain\
+        of UP, G_PD K_VCDL I_up / C_F, lies within [join [dict get $sizing loop_band] { to }] at every\
+        lock point. The VCDL stage count covers the lock delay at every point within the pump range\
+        less $margin V." ""
     lappend parts [table {Quantity Value} [list \
         [list "VCDL stages" [dict get $sizing vcdl_stages]] \
         [list "one stage fewer" [format "%d stage(s) fall short by %.2f ns at %s" \
@@ -158,17 +169,34 @@ proc swadt::report::text {sizing spec_file table} {
             [swadt::loop::name $fewer]]] \
         [list "lock voltage" [format "%.3f V" [dict get $sizing loop_lock_v]]] \
         [list K_VCDL [format "%.1f ns/V" [expr {[dict get $sizing loop_k_vcdl] * 1e9}]]] \
-        [list I_cp [format "%.2f uA" [expr {[dict get $sizing loop_i_cp] * 1e6}]]] \
-        [list C_F [format "%d cap_cmim squares of 12 um, %.3f pF (%.3f pF before rounding)" \
-            [dict get $sizing loop_cf_units] [expr {[dict get $sizing loop_cf] * 1e12}] \
-            [expr {[dict get $sizing loop_cf_exact] * 1e12}]]] \
+        [list "I_up, I_dn at lock" [format "%.2f uA, %.2f uA" [expr {[dict get $sizing loop_i_cp] * 1e6}] \
+            [expr {[dict get $sizing loop_i_dn] * 1e6}]]] \
+        [list G_PD [format "%.2f" [dict get $sizing loop_g_pd]]] \
+        [list C_F [format "%d cap_cmim squares of 12 um, %.3f pF (%d squares, %.3f pF before rounding,\
+            for fu_ratio)" [dict get $sizing loop_cf_units] [expr {[dict get $sizing loop_cf] * 1e12}] \
+            [dict get $sizing loop_cf_nominal] [expr {[dict get $sizing loop_cf_exact] * 1e12}]]] \
         [list g [format "%.3f (%.3f for fu_ratio = %s)" [dict get $sizing loop_g] \
             [dict get $sizing loop_g_target] [dict get $spec fu_ratio]]] \
+        [list "g over every lock point" [format "%.3f to %.3f" [dict get $sizing loop_g_low] \
+            [dict get $sizing loop_g_high]]] \
         [list "f_u, single-pole" [format "%.0f kHz" [expr {[dict get $sizing loop_fu] / 1e3}]]] \
         [list "f_u, discrete" [format "%.0f kHz" [expr {[dict get $sizing loop_fu_discrete] / 1e3}]]]]] ""
-    lappend parts "The pump, the delays of the controller and the range of the VCDL at every corner\
-        and supply. Where a range reads \"at least\", the pump's top less the margin lies beyond the\
-        last characterised delay, which the stage reaches there." ""
+    lappend parts "The loop gains at every corner and supply over its lock points: the pump's UP\
+        current at lock, the detector gains of UP and DN, the loop gain of UP, which C_F places in the\
+        band, and of DN, which is given beside it, and the step of the deadtime that a DN of t_cp\
+        makes, K_VCDL I_dn t_cp / C_F." ""
+    set rows {}
+    foreach row [dict get $sizing loop_blocks] {
+        dict with row {}
+        lappend rows [list $corner "$vdd V" \
+            [format "%.2f to %.2f uA" [expr {$i_up * 1e6}] [expr {$i_up_high * 1e6}]] \
+            [format "%.2f, %.2f" $g_pd $g_pd_dn] [format "%.3f to %.3f" $g_low $g_high] \
+            [format "%.3f to %.3f" $g_dn_low $g_dn] [format "%.2f ns" [expr {$dn_step * 1e9}]]]
+    }
+    lappend parts [table {Corner Supply "I_up at lock" "G_PD of UP, DN" "g of UP" "g of DN" "DN step"} $rows] ""
+    lappend parts "The pump at reset, the delays of the controller and the range of the VCDL at every\
+        corner and supply. Where a range reads \"at least\", the pump's top less the margin lies beyond\
+        the last characterised delay, which the stage reaches there." ""
     set rows {}
     foreach row [dict get $sizing loop_blocks] {
         dict with row {}
@@ -179,7 +207,7 @@ proc swadt::report::text {sizing spec_file table} {
             [format "%.2f to %s%.2f ns" [expr {$shortest * 1e9}] [expr {$known ? "" : "at least "}] \
                 [expr {$longest * 1e9}]]]
     }
-    lappend parts [table {Corner Supply I_cp "pump range" t_cp t_no1 t_no2 t_ckb "VCDL at 0 V" \
+    lappend parts [table {Corner Supply "I_up at reset" "pump range" t_cp t_no1 t_no2 t_ckb "VCDL at 0 V" \
         "VCDL range"} $rows] ""
     lappend parts "The predicted lock voltage of each half at the bench couplings, with its margin\
         to each end of the pump range." ""

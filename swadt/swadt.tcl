@@ -171,22 +171,30 @@ proc swadt::summary {sizing} {
     lappend lines [format "VCDL  %d stage(s); with %d the range falls short by %.2f ns at %s" \
         [dict get $sizing vcdl_stages] [dict get $fewer stages] \
         [expr {[dict get $fewer shortfall] * 1e9}] [swadt::loop::name $fewer]]
-    lappend lines [format "C_F   %d x %.0f fF = %.3f pF for K_VCDL %.1f ns/V, I_cp %.2f uA at %.3f V\
-        (tt, %s V, k %s)" [dict get $sizing loop_cf_units] \
+    lappend lines [format "C_F   %d x %.0f fF = %.3f pF (%d for fu_ratio) for G_PD %.2f, K_VCDL %.1f ns/V,\
+        I_up %.2f uA at %.3f V (tt, %s V, k %s)" [dict get $sizing loop_cf_units] \
         [expr {[dict get $sizing loop_cf] / [dict get $sizing loop_cf_units] * 1e15}] \
-        [expr {[dict get $sizing loop_cf] * 1e12}] [expr {[dict get $sizing loop_k_vcdl] * 1e9}] \
+        [expr {[dict get $sizing loop_cf] * 1e12}] [dict get $sizing loop_cf_nominal] \
+        [dict get $sizing loop_g_pd] [expr {[dict get $sizing loop_k_vcdl] * 1e9}] \
         [expr {[dict get $sizing loop_i_cp] * 1e6}] [dict get $sizing loop_lock_v] \
         [dict get $spec vdd_max] [dict get $spec k_nom]]
-    lappend lines [format "g     %.3f (target %.3f)   f_u %.0f kHz single-pole, %.0f kHz discrete" \
-        [dict get $sizing loop_g] [dict get $sizing loop_g_target] \
+    lappend lines [format "g     %.3f (target %.3f, %.3f..%.3f over every lock point, band %s)\
+        f_u %.0f kHz single-pole, %.0f kHz discrete" \
+        [dict get $sizing loop_g] [dict get $sizing loop_g_target] [dict get $sizing loop_g_low] \
+        [dict get $sizing loop_g_high] [join [dict get $sizing loop_band] ..] \
         [expr {[dict get $sizing loop_fu] / 1e3}] [expr {[dict get $sizing loop_fu_discrete] / 1e3}]]
-    lappend lines "Controller blocks (VCDL range with the pump range less [dict get $sizing loop_margin] V):"
-    lappend lines [format "  %-8s %5s %7s %12s %7s %7s %7s %7s %9s %16s" corner vdd "I_cp uA" "pump V" \
-        "t_cp ns" "t_no1" "t_no2" "t_ckb" "VCDL 0 V" "VCDL range ns"]
+    lappend lines "Controller blocks (VCDL range with the pump range less [dict get $sizing loop_margin] V;\
+        I_up at lock and at reset, loop gains over the lock points, DN step of t_cp):"
+    lappend lines [format "  %-8s %5s %11s %8s %5s %11s %11s %7s %12s %7s %7s %7s %7s %9s %16s" corner vdd \
+        "I_up uA" "reset uA" G_PD "g UP" "g DN" "DN ns" "pump V" "t_cp ns" "t_no1" "t_no2" "t_ckb" \
+        "VCDL 0 V" "VCDL range ns"]
     foreach row [dict get $sizing loop_blocks] {
         dict with row {}
-        lappend lines [format "  %-8s %5s %7.2f %12s %7.2f %7.2f %7.2f %7.2f %9.2f %16s" $corner $vdd \
-            [expr {$i_cp * 1e6}] [format %.2f..%.2f $bottom $top] [expr {$t_cp * 1e9}] \
+        lappend lines [format "  %-8s %5s %11s %8.2f %5.2f %11s %11s %7.2f %12s %7.2f %7.2f %7.2f %7.2f %9.2f %16s" \
+            $corner $vdd [format %.2f..%.2f [expr {$i_up * 1e6}] [expr {$i_up_high * 1e6}]] \
+            [expr {$i_cp * 1e6}] $g_pd [format %.3f..%.3f $g_low $g_high] [format %.3f..%.3f $g_dn_low $g_dn] \
+            [expr {$dn_step * 1e9}] \
+            [format %.2f..%.2f $bottom $top] [expr {$t_cp * 1e9}] \
             [expr {$t_no1 * 1e9}] [expr {$t_no2 * 1e9}] [expr {$t_ckb * 1e9}] [expr {$t_zero * 1e9}] \
             [format %.1f..%s%.1f [expr {$shortest * 1e9}] [expr {$known ? "" : ">="}] [expr {$longest * 1e9}]]]
     }
@@ -227,16 +235,22 @@ proc swadt::summary {sizing} {
 # Everything is computed before the first file is opened, so a refused spec
 # or table leaves no output behind.
 
-proc swadt::size {spec_file table_file charge_file vcdl_file logic_file leaves out_root} {
+proc swadt::size {spec_file table_file charge_file loop_files leaves out_root} {
+    lassign $loop_files vcdl_file logic_file pump_file gpd_file
+    if {[llength $loop_files] != 4} {
+        error "size: the loop takes four tables, VCDL, logic, pump and detector gain"
+    }
     set spec   [swadt::spec::read $spec_file]
     set table  [swadt::chartable::read $table_file]
     set charge [swadt::chartable::read_charge $charge_file]
     set vcdl   [swadt::loop::read_vcdl $vcdl_file]
     set logic  [swadt::loop::read_logic $logic_file]
+    set pump   [swadt::loop::read_pump $pump_file]
+    set gpd    [swadt::loop::read_gpd $gpd_file]
     set sizing [swadt::sizing::run $spec $table $charge $leaves]
     set sizing [dict merge $sizing \
-        [swadt::loop::run $spec [dict get $sizing presets] $vcdl $logic]]
-    dict set sizing fault_predict [swadt::faults::predict $sizing $table $vcdl $logic]
+        [swadt::loop::run $spec [dict get $sizing presets] $vcdl $logic $pump $gpd]]
+    dict set sizing fault_predict [swadt::faults::predict $sizing $table $vcdl $logic $pump]
     set report [swadt::report::text $sizing $spec_file $table]
 
     set name    [file rootname [file tail $spec_file]]
@@ -269,8 +283,9 @@ proc swadt::main {arguments} {
                     pmos [swadt::leaves::read [file join $root cells pfinger.spice]] \
                     nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
                 set sizing [size $path [file join $root char mos_hv.tab] \
-                    [file join $root char qtrans.tab] [file join $root char vcdl.tab] \
-                    [file join $root char logic.tab] $leaves $root]
+                    [file join $root char qtrans.tab] [list [file join $root char vcdl.tab] \
+                    [file join $root char logic.tab] [file join $root char pump.tab] \
+                    [file join $root benches study gpd.tab]] $leaves $root]
                 puts [summary $sizing]
                 foreach flag [swadt::report::budget_flags $sizing] {
                     puts "flag: $flag"

@@ -22,6 +22,7 @@ set swadt::tile::plan {
     row_over       1.0
     pad_length     2.0
     top_column_gap 5.0
+    column_reach   2.2
     band           2.0
     pad            3.0
 }
@@ -280,11 +281,23 @@ proc swadt::tile::metal_columns {arrays rowset} {
         dict set centre $switch [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
     }
     set half [expr {$top_column_gap / 2.0}]
+    # A drain column reaches at least column_reach over its NMOS's drain
+    # rows, so that a switch of few leaves, whose middle less half the gap
+    # lies short of its rows, still gets its via6; VSS keeps the gap.
+    set tx1_end [expr {max([dict get $centre MN1] - $half,
+        [lindex [dict get $arrays MN1 span] 0] - $row_over + $column_reach)}]
+    set tx2_start [expr {min([dict get $centre MN2] + $half,
+        [lindex [dict get $arrays MN2 span] 1] + $row_over - $column_reach)}]
+    set vss [list [expr {max([dict get $centre MN1] + $half, $tx1_end + $top_column_gap)}] \
+        [expr {min([dict get $centre MN2] - $half, $tx2_start - $top_column_gap)}]]
+    if {[lindex $vss 1] - [lindex $vss 0] < $column_reach} {
+        error "bridge: the VSS column between the NMOS switches is narrower than $column_reach um"
+    }
     set column_x [dict create \
         VDDP1 [list [lindex [dict get $arrays MP1 span] 0] [expr {[dict get $centre MP1] - $half}]] \
-        TX1   [list [expr {[dict get $centre MP1] + $half}] [expr {[dict get $centre MN1] - $half}]] \
-        VSS   [list [expr {[dict get $centre MN1] + $half}] [expr {[dict get $centre MN2] - $half}]] \
-        TX2   [list [expr {[dict get $centre MN2] + $half}] [expr {[dict get $centre MP2] - $half}]] \
+        TX1   [list [expr {[dict get $centre MP1] + $half}] $tx1_end] \
+        VSS   $vss \
+        TX2   [list $tx2_start [expr {[dict get $centre MP2] - $half}]] \
         VDDP2 [list [expr {[dict get $centre MP2] + $half}] [lindex [dict get $arrays MP2 span] 1]]]
     set low [expr {[dict get $arrays lowest] - $band - $pad}]
     set high [expr {[dict get $arrays highest] + $band + $pad}]
@@ -652,11 +665,12 @@ proc swadt::tile::controller {name instances cells exits} {
         set index 0
         foreach instance $units {
             set column [expr {$index % $cf_columns}]
-            set line [expr {$index / $cf_columns}]
+            set line [expr {$rows - 1 - $index / $cf_columns}]
             put $cells cf_unit [expr {$x0 + $column * $width}] [expr {$y0 + $line * $tall}]
             incr index
         }
-        # top plate from the top row's first unit, bottom plate from its second
+        # top plate from the top row's first unit, bottom plate from its second;
+        # the rows fill from the top down, so that the top row is full
         set top_row [expr {$y0 + ($rows - 1) * $tall}]
         set riser [expr {$x0 + $unit}]
         dict lappend nets $net $riser

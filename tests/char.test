@@ -291,6 +291,55 @@ test char-logic-4 {a logic log with a failed measure is refused} -setup {
     char::use mos_hv
 } -returnCodes error -match glob -result {ngspice error at log line *Error: measure*}
 
+# pump_tt_3.3.out is a run of char/pump.sp at tt, 3.3 V.
+test char-pump-1 {a complete pump log gives both currents at every control voltage} -setup {
+    char::use pump
+} -body {
+    set values [char::figures [case pump_tt_3.3.out] 27]
+    list [dict size $values] [dict get $values pump_step_v] [dict get $values pump_up_ua_5] \
+        [dict get $values pump_dn_ua_20]
+} -cleanup {
+    char::use mos_hv
+} -result {43 0.1 16.6191 2.92643}
+
+test char-pump-2 {a pump log without one current is refused} -setup {
+    char::use pump
+} -body {
+    char::figures [string map {"pump_dn_ua_20 = 2.92643\n" ""} [case pump_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure pump_dn_ua_20 missing from the log}
+
+test char-pump-3 {a garbled pump current is refused} -setup {
+    char::use pump
+} -body {
+    char::figures [string map {{pump_up_ua_5 = 16.6191} {pump_up_ua_5 = 16.6l91}} [case pump_tt_3.3.out]] 27
+} -cleanup {
+    char::use mos_hv
+} -returnCodes error -result {figure pump_up_ua_5 is not a number: 16.6l91}
+
+test char-pump-4 {a pump table is written only on the grid it names} -setup {
+    char::use pump
+    set values [char::figures [case pump_tt_3.3.out] 27]
+    set results [dict create]
+    foreach corner {tt ss_hot ff_cold} {
+        foreach vdd {2.5 3.3} {
+            dict set results $corner $vdd $values
+        }
+    }
+    set path [makeFile {} pump_written.tab]
+} -body {
+    char::write_pump $path $results
+    set channel [open $path]
+    set rows [llength [lsearch -all -regexp [split [read $channel] \n] {^  tt\s+3.3\s}]]
+    close $channel
+    dict set results ff_cold 3.3 pump_step_v 0.2
+    list $rows [catch {char::write_pump $path $results} message] $message
+} -cleanup {
+    removeFile pump_written.tab
+    char::use mos_hv
+} -result {21 1 {pump ff_cold 3.3 V: step 0.2 V, not 0.1 V}}
+
 test char-set-1 {a controller run folder holds the study's circuit and the passive corners} -setup {
     char::use vcdl
     set folder [makeDirectory char_vcdl_ss_hot]

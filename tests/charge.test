@@ -61,7 +61,8 @@ test charge-1.8 {the size command refuses a garbled table and writes nothing} -b
         nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
     set out [makeDirectory charge_refused]
     set code [catch {swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_garbled.tab] \
-        [file join $root char vcdl.tab] [file join $root char logic.tab] $leaves $out} message]
+        [list [file join $root char vcdl.tab] [file join $root char logic.tab] \
+        [file join $root char pump.tab] [file join $root benches study gpd.tab]] $leaves $out} message]
     set files [glob -nocomplain -directory $out -type f */*/*]
     removeDirectory charge_refused
     list $code [string match "*not a positive number*" $message] $files

@@ -42,6 +42,8 @@ foreach corner {tt ss_hot ff_cold} {
     }
 }
 set logic    [swadt::loop::read_logic [case logic_hand.tab]]
+set pump     [swadt::loop::read_pump [case pump_hand.tab]]
+set gpd      [swadt::loop::read_gpd [case gpd_hand.tab]]
 set ss_slow  [swadt::loop::read_vcdl [case vcdl_ss_slow.tab]]
 set ff_slow  [swadt::loop::read_vcdl [case vcdl_ff_slow.tab]]
 set points   [swadt::loop::lock_delays $spec $presets $logic]
@@ -112,7 +114,8 @@ test loop-1.10 {the size command refuses a garbled VCDL table and writes nothing
         pmos [swadt::leaves::read [file join $root cells pfinger.spice]] \
         nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
     set code [catch {swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_hand.tab] \
-        [case vcdl_garbled.tab] [file join $root char logic.tab] $leaves $out} message]
+        [list [case vcdl_garbled.tab] [file join $root char logic.tab] [case pump_hand.tab] \
+        [case gpd_hand.tab]] $leaves $out} message]
     list $code [string match "*delay_ns: neither a positive number nor past*" $message] \
         [glob -nocomplain -directory $out -type f */*/*]
 } -cleanup {
@@ -270,19 +273,150 @@ test loop-5.5 {a rounded C_F that leaves g above 1 is refused} -body {
 } -returnCodes error -result {C_F of 1 cap_cmim square(s), 0.216 pF: loop gain g = 1.139 per period lies outside 0..1}
 
 # The whole loop of the hand case: three stages, so K_VCDL = 24 ns/V at the
-# tt 3.3 V lock of half 1 at k 0.12, (63 / 3 - 10) / 8 = 1.375 V. I_cp is
-# the mean of 10.4 uA and 9.6 uA. C_F = 2.4e-13 / 0.4189 = 0.573 pF, 2.65
-# squares, so 3 of 0.648 pF, g = 0.3704, f_u = 0.3704 x 6.25 MHz / (2 pi)
-# = 368.4 kHz and -ln(0.6296) x 6.25 MHz / (2 pi) = 460.2 kHz.
+# tt 3.3 V lock of half 1 at k 0.12, (63 / 3 - 10) / 8 = 1.375 V. I_up is
+# 10.4 uA and G_PD 1. C_F = 2.496e-13 / 0.4189 = 0.596 pF, 2.76 squares, so
+# 3 of 0.648 pF, g = 0.3852 at every lock point, which the band keeps;
+# f_u = 0.3852 x 6.25 MHz / (2 pi) = 383.2 kHz and -ln(0.6148) x 6.25 MHz /
+# (2 pi) = 483.9 kHz.
 
 test loop-5.6 {the whole loop of the hand case} -body {
-    set loop [swadt::loop::run $spec $presets $ss_slow $logic]
+    set loop [swadt::loop::run $spec $presets $ss_slow $logic $pump $gpd]
     list [dict get $loop vcdl_stages] [near [dict get $loop loop_lock_v] 1.375 1e-9] \
-        [near [dict get $loop loop_k_vcdl] 24e-9 1e-9] [near [dict get $loop loop_i_cp] 10e-6 1e-9] \
-        [dict get $loop loop_cf_units] [near [dict get $loop loop_g] 0.37037 1e-4] \
-        [near [dict get $loop loop_fu] 368.4e3 1e-3] [near [dict get $loop loop_fu_discrete] 460.2e3 1e-3] \
+        [near [dict get $loop loop_k_vcdl] 24e-9 1e-9] [near [dict get $loop loop_i_cp] 10.4e-6 1e-9] \
+        [dict get $loop loop_cf_units] [near [dict get $loop loop_g] 0.38519 1e-4] \
+        [near [dict get $loop loop_g_low] 0.38519 1e-4] [near [dict get $loop loop_g_high] 0.38519 1e-4] \
+        [near [dict get $loop loop_fu] 383.2e3 1e-3] [near [dict get $loop loop_fu_discrete] 483.9e3 1e-3] \
         [llength [dict get $loop lock_points]] [llength [dict get $loop loop_blocks]]
-} -result {3 ok ok ok 3 ok ok ok 36 6}
+} -result {3 ok ok ok 3 ok ok ok ok ok 36 6}
+
+# A detector gain of 2 at every corner halves nothing but C_F's share:
+# the exact C_F doubles to 1.192 pF, 5.52 squares, so 6, and g = 0.3852.
+test loop-5.7 {a doubled detector gain doubles C_F} -body {
+    set doubled [dict create path hand rows {}]
+    foreach corner {tt ss_hot ff_cold} {
+        foreach vdd {2.5 3.3} {
+            dict set doubled rows $corner $vdd [dict create g_pd 2.0 g_pd_dn 2.0]
+        }
+    }
+    set loop [swadt::loop::run $spec $presets $ss_slow $logic $pump $doubled]
+    list [dict get $loop loop_cf_units] [near [dict get $loop loop_g] 0.38519 1e-4]
+} -result {6 ok}
+
+# With the current of pump_slope.tab, 20 uA less 5 uA/V, the product at
+# the tt 3.3 V lock of 1.375 V is 24 ns/V x 13.125 uA; a detector gain of
+# 2.1 at ff_cold 2.5 V against 1 elsewhere spreads the gains wider than the
+# band, which the sizing refuses.
+test loop-5.8 {gains spread wider than the band fail the sizing} -body {
+    set spread $gpd
+    dict set spread rows ff_cold 2.5 g_pd 2.1
+    swadt::loop::run $spec $presets $ss_slow $logic [swadt::loop::read_pump [case pump_slope.tab]] $spread
+} -returnCodes error -match glob -result {the loop gains spread * to 1 over the corners and supplies, wider than the band of 0.25 to 0.50}
+
+# The DN gain is given beside the band and flagged outside it: with 3
+# squares it is g_pd_dn x 24 ns/V x 9.6 uA / 0.648 pF = 0.35556 g_pd_dn, so
+# 0.70 and 0.71 lie just under and just over 0.25, and 1.40 and 1.41 just
+# under and just over 0.5.
+proc dn_flags {value} {
+    set gains $::gpd
+    foreach corner {tt ss_hot ff_cold} {
+        foreach vdd {2.5 3.3} {
+            dict set gains rows $corner $vdd g_pd_dn $value
+        }
+    }
+    set loop [swadt::loop::run $::spec $::presets $::ss_slow $::logic $::pump $gains]
+    set sizing [dict merge $loop {spec {fingers_max 10} pmos_fingers 8 nmos_fingers 8}]
+    list [format %.4f [dict get $loop loop_g_dn_low]] [llength [swadt::report::budget_flags $sizing]]
+}
+
+test loop-5.9 {a DN gain just under or over the band is flagged, just inside it is not} -body {
+    list [dn_flags 0.70] [dn_flags 0.71] [dn_flags 1.40] [dn_flags 1.41]
+} -result {{0.2489 1} {0.2524 0} {0.4978 0} {0.5013 1}}
+
+test loop-5.10 {the flag names the DN gain and the band} -body {
+    set gains $gpd
+    dict set gains rows ss_hot 3.3 g_pd_dn 0.5
+    set loop [swadt::loop::run $spec $presets $ss_slow $logic $pump $gains]
+    swadt::report::budget_flags [dict merge $loop {spec {fingers_max 10} pmos_fingers 8 nmos_fingers 8}]
+} -result {{the loop gain of DN, 0.178 to 0.356 over the lock points, leaves the band of 0.25 to 0.50}}
+
+# ----------------------------------------------------------------------------
+# Band of the loop gain
+# ----------------------------------------------------------------------------
+# Products and squares in units of one square, so a product over a count is
+# the loop gain.
+
+test loop-7.1 {gains spread exactly 2 to 1 fit the band} -body {
+    list [swadt::loop::band {5 10} 10 1.0] [swadt::loop::band {10 5} 10 1.0]
+} -result {20 20}
+
+test loop-7.2 {gains spread just past 2 to 1 fail, in both orders} -body {
+    list [catch {swadt::loop::band {5 10.01} 20 1.0}] [catch {swadt::loop::band {10.01 5} 20 1.0}]
+} -result {1 1}
+
+test loop-7.3 {a greatest gain just over the band adds a square} -body {
+    list [swadt::loop::band {6 10.5} 20 1.0] [swadt::loop::band {10.5 6} 20 1.0]
+} -result {21 21}
+
+test loop-7.4 {a least gain just under the band takes a square off} -body {
+    list [swadt::loop::band {4.9 9} 20 1.0] [swadt::loop::band {9 4.9} 20 1.0]
+} -result {19 19}
+
+test loop-7.5 {gains that no whole count keeps inside fail} -body {
+    swadt::loop::band {5.2 10.3} 20 1.0
+} -returnCodes error -result {no whole count of squares keeps the loop gain within 0.25 to 0.50: 21 squares give 0.248 to 0.490}
+
+test loop-7.6 {a garbled product and no product fail} -body {
+    list [catch {swadt::loop::band {5 abc} 20 1.0} message] $message \
+        [catch {swadt::loop::band {} 20 1.0} message] $message
+} -result {1 {band: a product is not a positive number (abc)} 1 {band: no loop gain to place}}
+
+# ----------------------------------------------------------------------------
+# Pump and detector gain tables
+# ----------------------------------------------------------------------------
+
+test loop-8.1 {the hand pump table reads whole, in A} -body {
+    lassign [swadt::loop::current [swadt::loop::entry $pump ff_cold 3.3] 1.5] up dn
+    list [dict size [dict get $pump rows]] [near $up 10.4e-6 1e-9] [near $dn 9.6e-6 1e-9]
+} -result {3 ok ok}
+
+test loop-8.2 {the pump current lies on the line between two rows} -body {
+    set slope [swadt::loop::read_pump [case pump_slope.tab]]
+    lassign [swadt::loop::current [swadt::loop::entry $slope tt 3.3] 1.375] up dn
+    list [near $up 13.125e-6 1e-9] [near $dn 6.5625e-6 1e-9]
+} -result {ok ok}
+
+test loop-8.3 {a control voltage outside the pump table is refused} -body {
+    swadt::loop::current [swadt::loop::entry $pump tt 3.3] 3.01
+} -returnCodes error -result {VCTRL 3.010 V lies outside the pump table's 0.00..3.00 V}
+
+test loop-8.4 {garbled pump current} -body {
+    swadt::loop::read_pump [case pump_garbled.tab]
+} -returnCodes error -result "[case pump_garbled.tab]:12: dn_ua: not a positive number (9.6O0)"
+
+test loop-8.5 {pump table without a corner's rows} -body {
+    swadt::loop::read_pump [case pump_missing_row.tab]
+} -returnCodes error -result "[case pump_missing_row.tab]: no rows for ff_cold 3.3 V"
+
+test loop-8.6 {pump rows out of order} -body {
+    swadt::loop::read_pump [case pump_order.tab]
+} -returnCodes error -result "[case pump_order.tab]:8: tt 2.5 V: VCTRL 1.00 V does not rise past 2.0 V"
+
+test loop-8.7 {garbled detector gain} -body {
+    swadt::loop::read_gpd [case gpd_garbled.tab]
+} -returnCodes error -result "[case gpd_garbled.tab]:8: g_pd_up: not a positive number (l.000)"
+
+test loop-8.8a {a DN detector gain that is not positive} -body {
+    swadt::loop::read_gpd [case gpd_dn_garbled.tab]
+} -returnCodes error -result "[case gpd_dn_garbled.tab]:11: g_pd_dn: not a positive number (-1.000)"
+
+test loop-8.8 {detector gain table without a row} -body {
+    swadt::loop::read_gpd [case gpd_missing_row.tab]
+} -returnCodes error -result "[case gpd_missing_row.tab]: missing row tt 3.3"
+
+test loop-8.9 {missing pump and detector gain tables} -body {
+    list [catch {swadt::loop::read_pump [case nokit_pump.tab]}] \
+        [catch {swadt::loop::read_gpd [case nokit_gpd.tab]}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Lock from reset
@@ -323,10 +457,32 @@ test loop-6.6 {garbled pump current} -body {
 } -returnCodes error -result {lock_time: i_cp is not a number (abc)}
 
 test loop-6.7 {the prediction of the hand case names its point and the discrete f_u} -body {
-    set predict [dict get [swadt::loop::run $spec $presets $ss_slow $logic] loop_predict]
+    set predict [dict get [swadt::loop::run $spec $presets $ss_slow $logic $pump $gpd] loop_predict]
     list [dict get $predict corner] [dict get $predict vdd] [dict get $predict k] \
         [string is integer -strict [dict get $predict lock_cycles]] \
-        [near [dict get $predict fu_khz] 460.2 1e-3]
+        [near [dict get $predict fu_khz] 483.9 1e-3]
 } -result {tt 3.3 0.12 1 ok}
+
+# A pump entry whose UP current is 10 uA everywhere gives the lock of the
+# number 10 uA; one of 20 uA halves the slew in cycles of the window.
+test loop-6.8 {lock from reset with the current of a pump entry} -body {
+    set flat [dict create curve {0.0 10e-6 5e-6 3.0 10e-6 5e-6}]
+    set strong [dict create curve {0.0 20e-6 10e-6 3.0 20e-6 10e-6}]
+    list [swadt::loop::lock_time $hand_stage 160e-9 60e-9 $flat 1e-12 2e-9 0.986e-9] \
+        [expr {[swadt::loop::lock_time $hand_stage 160e-9 60e-9 $strong 1e-12 2e-9 0.986e-9] < 8}]
+} -result {8 1}
+
+# With G_PD = 1.5 the window holds four cycles (errors 40, 28.8, 19.84 and
+# 12.672 ns against windows of 28, 22.4, 17.92 and 14.34 ns), then UP is
+# 1.5 times the error and the error falls by 1 - 0.6 a cycle: 6.937,
+# 2.775, 1.110 and 0.444 ns, inside the margin at cycle 7.
+test loop-6.10 {a detector gain of 1.5 locks a cycle sooner} -body {
+    list [swadt::loop::lock_time $hand_stage 160e-9 60e-9 10e-6 1e-12 2e-9 0.986e-9 0.0 1000 1.5] \
+        [catch {swadt::loop::lock_time $hand_stage 160e-9 60e-9 10e-6 1e-12 2e-9 0.986e-9 0.0 1000 0}]
+} -result {7 1}
+
+test loop-6.9 {a pump entry without its curve is refused} -body {
+    swadt::loop::lock_time $hand_stage 160e-9 60e-9 {up 10e-6} 1e-12 2e-9 1e-9
+} -returnCodes error -result {lock_time: i_cp is neither a number nor a pump entry (up 10e-6)}
 
 cleanupTests

@@ -37,8 +37,10 @@ set leaves [dict create \
     pmos [swadt::leaves::read [file join $root cells pfinger.spice]] \
     nmos [swadt::leaves::read [file join $root cells nfinger.spice]]]
 set charge [swadt::chartable::read_charge [case qtrans_hand.tab]]
-set loop   [list [file join $root char vcdl.tab] [file join $root char logic.tab]]
-set hand   [swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_hand.tab] {*}$loop $leaves \
+# The loop's hand tables: a VCDL, a pump and a detector whose gains do not
+# change over the corners, so the band holds whatever the lock voltages.
+set loop   [list [case vcdl_linear.tab] [case logic_hand.tab] [case pump_hand.tab] [case gpd_hand.tab]]
+set hand   [swadt::size [case spec_ref.spec] [case tab_hand.tab] [case qtrans_hand.tab] $loop $leaves \
     [file join $scratch hand]]
 set pi     [expr {acos(-1)}]
 set omega  [expr {2 * $pi * 6.78e6}]
@@ -78,12 +80,12 @@ test sizing-1.3 {finger split: whole two-stripe leaves of the leaf width} -body 
 test sizing-1.4 {a design past the finger budget is refused} -body {
     set narrow [dict create pmos [swadt::leaves::read [case leaf_p100.spice]] \
                             nmos [swadt::leaves::read [case leaf_n100.spice]]]
-    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] {*}$loop $narrow \
+    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $loop $narrow \
         [file join $scratch budget]
 } -returnCodes error -match glob -result {NMOS: * um needs 28 fingers of 100 um, more than fingers_max = 10 (keys that change this: fingers_max, power, vdd_max)}
 
 test sizing-1.5 {a leaf wider than finger_width_max is refused} -body {
-    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] {*}$loop $leaves \
+    swadt::size [case spec_budget.spec] [case tab_hand.tab] [case qtrans_hand.tab] $loop $leaves \
         [file join $scratch wide]
 } -returnCodes error -result {NMOS: the leaf's 400 um stripes are wider than finger_width_max (100.0 um) (key that changes this: finger_width_max)}
 
@@ -258,7 +260,7 @@ test sizing-4.3 {no PMOS width meets the charge} -body {
 proc refused {table} {
     set out [file join $::scratch refused]
     file delete -force $out
-    set code [catch {swadt::size [case spec_ref.spec] $table [case qtrans_hand.tab] {*}$::loop $::leaves \
+    set code [catch {swadt::size [case spec_ref.spec] $table [case qtrans_hand.tab] $::loop $::leaves \
         $out} message]
     list $code $message [glob -nocomplain -directory $out -type f */*/*]
 }

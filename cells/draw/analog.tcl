@@ -341,7 +341,8 @@ proc swadt::row::top_island {x y} {
 # ----------------------------------------------------------------------------
 # Left to right: inverter 2, inverter 1, the clocked pair over the starved
 # mirror MT, the diode MB, the steal device MS, then the steal and the load
-# resistors. The MIM of x lies over the devices.
+# resistors. The MIM of x lies over the devices. The nb pin, for the pump,
+# rises from the route over the steal resistor.
 
 proc swadt::row::vcdl {{name vcdl} {parameters {}}} {
     variable rules
@@ -466,119 +467,95 @@ proc swadt::row::vcdl {{name vcdl} {parameters {}}} {
     box_paint metal6 [expr {$stack_x - $top_half}] [expr {$plate_top - $margin - 1.2}] \
         [expr {$stack_x + $top_half}] $top_end
 
+    # nb for the pump, from the route over the steal resistor
+    set nb_pin [expr {$nb_strap - 1.0}]
+
     pin ck $ck_x $low
     pin vctrl $vctrl_x $low
     pin xs $xs_x $join
+    pin nb $nb_pin [expr {$route_y + 0.15}]
     select top cell
-    return [dict create width $width pins [list ck $ck_x vctrl $vctrl_x xs $xs_x]]
+    return [dict create width $width pins [list ck $ck_x vctrl $vctrl_x xs $xs_x nb $nb_pin]]
 }
 
 # ----------------------------------------------------------------------------
 # Charge pump
 # ----------------------------------------------------------------------------
-# NMOS: vctrl, DN switch, DN source, VSS, reset, vctrl. PMOS: supply, UP
-# source, UP switch, vctrl. The series nodes take no contact.
+# NMOS: pb, mirror MM, VSS, DN source, DN switch, vctrl, reset, VSS. PMOS:
+# pb, diode MP, supply, UP source, UP switch, vctrl. The series nodes take
+# no contact. MM and the DN source share a poly bar under the row, which
+# takes the nb pin, and MP and the UP source one over it, which the pb
+# strap reaches. The reset and the UP switch are given spans so that the
+# UP pin's stub runs between the DN and reset stubs, and the vctrl pin
+# stands right of the reset stub.
 
 proc swadt::row::pump {{name pump} {parameters {}}} {
     variable rules
+    variable analog
     set p [dict merge {supply VDD} $parameters]
     dict with rules {}
     dict with p {}
 
     load $name -silent
-    set n [chain n $edge $n_bottom {vctrl {0.45 1} - {2.0 1} VSS {0.45 1} vctrl}]
-    set pm [chain p $edge $p_top {VDD {2.0 2} - {0.40 1} vctrl}]
-    set width [expr {max([dict get $n end], [dict get $pm end]) + $edge}]
+    set n [chain n $edge $n_bottom {pb {2.0 2} VSS {2.0 1.25} - {0.45 1} vctrl {0.45 1 1.45} VSS}]
+    set pm [chain p $edge $p_top {pb {2.0 2} VDD {2.0 2} - {0.40 1 2.0} vctrl}]
+    set nslots [dict get $n slots]
+    set pslots [dict get $pm slots]
+    set pin_x [expr {[lindex $pslots 3] + 0.6}]
+    set width [expr {max([dict get $n end], [dict get $pm end], $pin_x + 0.5) + $edge}]
 
     rails $width
     rail_ports $width $supply
 
-    # gates
+    # gates: nb on a bar under MM and the DN source, dn and rstb below
     set low [expr {$pad_low + $pad / 2.0}]
     set high [expr {$p_top + 0.2 + $pad / 2.0}]
     set pins [dict create]
-    foreach gate {dn nb rstb} box [dict get $n gates] {
-        dict set pins $gate [list [gate_pad $box $low] $low]
-    }
-    foreach gate {pb upb} box [dict get $pm gates] {
-        dict set pins $gate [list [gate_pad $box $high] $high]
-    }
+    set ngates [dict get $n gates]
+    dict set pins nb [list [gate_bar [lindex $ngates 1] [lindex $ngates 0] $low] $low]
+    dict set pins dn [list [gate_pad [lindex $ngates 2] $low] $low]
+    dict set pins rstb [list [gate_pad [lindex $ngates 3] $low] $low]
+    set pgates [dict get $pm gates]
+    dict set pins upb [list [gate_pad [lindex $pgates 2] $high] $high]
 
-    # rails and vctrl
-    strap [lindex [dict get $n slots] 2] $rail [lindex [slot_span $n 2] 1]
-    strap [lindex [dict get $pm slots] 0] [lindex [slot_span $pm 0] 0] [expr {$height - $rail}]
-    set outs [list]
-    foreach index {0 3} {
-        set x [lindex [dict get $n slots] $index]
-        strap $x [lindex [slot_span $n $index] 0] [expr {$join_low + 0.3}]
-        lappend outs $x
+    # pb: a poly bar over MP and the UP source, contacted over MP
+    lassign [lindex $pgates 0] ax1 ax2 ay1 ay2
+    lassign [lindex $pgates 1] bx1 bx2 by1 by2
+    set bar_low [expr {$high - $pad / 2.0}]
+    set bar_high [expr {$high + $pad / 2.0}]
+    box_paint poly $ax1 $ay2 $ax2 $bar_high
+    box_paint poly $bx1 $by2 $bx2 $bar_high
+    box_paint poly $ax1 $bar_low $bx2 $bar_high
+    set contact_x [expr {($ax1 + $ax2) / 2.0}]
+    poly_contact $contact_x $high
+
+    # pb strap: MM drain, MP drain and the bar's contact
+    set pb_x [lindex $nslots 0]
+    if {abs($pb_x - [lindex $pslots 0]) > 1e-6} {
+        error "$name: the pb slots of the two rows do not line up"
     }
-    set x [lindex [dict get $pm slots] 2]
-    strap $x $join_low [lindex [slot_span $pm 2] 1]
-    lappend outs $x
-    set outs [lsort -real $outs]
-    box_paint metal1 [expr {[lindex $outs 0] - 0.13}] $join_low [expr {[lindex $outs end] + 0.13}] [expr {$join_low + 0.3}]
-    dict set pins vctrl [list [lindex $outs end] [expr {$join_low + 0.15}]]
+    strap $pb_x [lindex [slot_span $n 0] 0] $bar_high
+    box_paint metal1 [expr {$pb_x - 0.13}] $bar_low $contact_x $bar_high
+
+    # rails
+    foreach index {1 4} {
+        strap [lindex $nslots $index] $rail [lindex [slot_span $n $index] 1]
+    }
+    strap [lindex $pslots 1] [lindex [slot_span $pm 1] 0] [expr {$height - $rail}]
+
+    # vctrl: the DN switch and reset drain, the UP switch drain, the pin
+    set nx [lindex $nslots 3]
+    set px [lindex $pslots 3]
+    strap $nx [lindex [slot_span $n 3] 0] [expr {$join_low + 0.3}]
+    strap $px $join_low [lindex [slot_span $pm 3] 1]
+    box_paint metal1 [expr {$nx - 0.13}] $join_low [expr {$pin_x + 0.2}] [expr {$join_low + 0.3}]
+    dict set pins vctrl [list $pin_x [expr {$join_low + 0.15}]]
 
     dict for {pin place} $pins {
         pin $pin {*}$place
     }
     select top cell
     return [dict create width $width pins [dict map {pin place} $pins {lindex $place 0}]]
-}
-
-# ----------------------------------------------------------------------------
-# Pump bias
-# ----------------------------------------------------------------------------
-# The serpentine runs from nb at its bottom right, next to the diode MB, to
-# the supply at its top left. MB and the mirror MM share one poly bar, and
-# the PMOS diode stands over the drain of MM.
-
-proc swadt::row::bias {{name bias} {parameters {}}} {
-    variable rules
-    variable analog
-    set p [dict merge {resistor 230.0 rows 5 supply VDD} $parameters]
-    dict with rules {}
-    dict with p {}
-
-    load $name -silent
-    set resistor [serpentine [expr {$edge + [dict get $analog head]}] [dict get $analog res_bottom] \
-        $rows $resistor right]
-    set n [chain n [expr {[dict get $resistor right] + 1.0}] $n_bottom {nb {2.0 4} VSS {2.0 1} pb}]
-    set slots [dict get $n slots]
-    set pm [chain p [expr {[lindex $slots 1] - $slot / 2.0}] $p_top {VDD {2.0 2} pb}]
-    set width [expr {[dict get $n end] + $edge}]
-
-    rails $width
-    rail_ports $width $supply
-
-    # nb: gate bar, diode drain and the resistor's start
-    set low [expr {$pad_low + $pad / 2.0}]
-    set join [expr {$join_low + 0.15}]
-    set diode_x [gate_bar [lindex [dict get $n gates] 1] [lindex [dict get $n gates] 0] $low]
-    set nb_x [lindex $slots 0]
-    strap $nb_x $pad_low [expr {$join + 0.15}]
-    box_paint metal1 [expr {$nb_x - 0.13}] $pad_low [expr {$diode_x + 0.18}] [expr {$pad_low + $pad}]
-    lassign [dict get $resistor start] hx hy
-    box_paint metal1 $hx [expr {$hy - 0.15}] $nb_x [expr {$hy + 0.15}]
-
-    # supply: the resistor's end and the PMOS source
-    lassign [dict get $resistor end] hx hy
-    strap $hx $hy [expr {$height - 0.4}]
-    strap [lindex $slots 1] $rail [lindex [slot_span $n 1] 1]
-    strap [lindex [dict get $pm slots] 0] [lindex [slot_span $pm 0] 0] [expr {$height - $rail}]
-
-    # pb: MM drain, PMOS drain and gate
-    set pb_x [lindex $slots 2]
-    set high [expr {$p_top + 0.2 + $pad / 2.0}]
-    set gate_x [gate_pad [lindex [dict get $pm gates] 0] $high]
-    strap $pb_x [lindex [slot_span $n 2] 0] [expr {$high + $pad / 2.0}]
-    box_paint metal1 [expr {$gate_x - $pad / 2.0}] [expr {$high - $pad / 2.0}] [expr {$pb_x + 0.13}] [expr {$high + $pad / 2.0}]
-
-    pin nb $nb_x $join
-    pin pb $pb_x $join
-    select top cell
-    return [dict create width $width pins [list nb $nb_x pb $pb_x]]
 }
 
 # ----------------------------------------------------------------------------

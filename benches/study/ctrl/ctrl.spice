@@ -49,8 +49,9 @@ XMNC out c vss vss sg13_hv_nmos w={wn} l=0.45u ng=1
 * The rppd bias feeds a diode that the stage mirrors. VCTRL steals from the
 * diode, so the stage current falls and the delay grows as VCTRL rises. ck
 * high discharges X through the starved mirror, ck low precharges it at once.
+* nb, the diode's gate, is a pin: the half's pump mirrors it.
 
-.subckt vcdl ck xs vctrl vdd vss
+.subckt vcdl ck xs vctrl vdd vss nb
 XR  vdd nb vss rppd w=1u l={vcdl_rl} b=0
 XMB nb nb vss vss sg13_hv_nmos w={vcdl_wb} l={vcdl_lb} ng=1
 XMS nb vctrl sd vss sg13_hv_nmos w={vcdl_ws} l={vcdl_ls} ng=1
@@ -66,8 +67,14 @@ XI2 y xs vdd vss inv
 * ----------------------------------------------------------------------------
 * Charge pump of one half
 * ----------------------------------------------------------------------------
+* Biased from its own half's VCDL: the DN source of width pump_wn and the
+* mirror MM of width pump_wm copy the VCDL's diode from nb, as its starve
+* mirror of vcdl_wt does, and the UP source copies MM through the PMOS
+* diode MP.
 
-.subckt pump upb dn vctrl rstb pb nb vdd vss
+.subckt pump upb dn vctrl rstb nb vdd vss
+XMM  pb nb vss vss sg13_hv_nmos w={pump_wm} l=2u ng=1
+XMP  pb pb vdd vdd sg13_hv_pmos w={pump_wp} l=2u ng=1
 XMUS u pb vdd vdd sg13_hv_pmos w={pump_wp} l=2u ng=1
 XMUW vctrl upb u vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMDW vctrl dn d vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -83,13 +90,13 @@ XCF  vctrl vss cap_cmim w={cf_w} l={cf_w}
 * the other gate; w: window, high from the own gate's rise to the other
 * gate's rise.
 
-.subckt half ck ckd txo nto w nt vctrl rstb pb nb vdd vdrv vss
+.subckt half ck ckd txo nto w nt vctrl rstb vdd vdrv vss
 * duty limiter and gate buffer
 XAND ck ckd xs ntb vdd vss nand3 wn=8u wp=6u
 XBUF ntb nt vdrv vss inv wn={buf_wn} wp={buf_wp}
 
 * VCDL
-XV ck xs vctrl vdd vss vcdl
+XV ck xs vctrl vdd vss nb vcdl
 
 * phase detector: a rises t_cp after the other drain falls. UP ends as the
 * window closes at the other gate's rise, and DN starts at that same rise.
@@ -104,7 +111,7 @@ XMLR l nt vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XDN ntob a l dn vdd vss nor3
 
 * pump and loop filter
-XP upb dn vctrl rstb pb nb vdd vss pump
+XP upb dn vctrl rstb nb vdd vss pump
 .ends half
 
 * ----------------------------------------------------------------------------
@@ -122,12 +129,6 @@ XRST RSTN rstb VDDC VSS inv
 XW1 NT1 w1 w2 VDDC VSS nor2
 XW2 NT2 w2 w1 VDDC VSS nor2
 
-* pump bias
-XRP VDDC nb VSS rppd w=1u l={pump_rl} b=0
-XMB nb nb VSS VSS sg13_hv_nmos w={pump_wb} l=2u ng=1
-XMM pb nb VSS VSS sg13_hv_nmos w={pump_wn} l=2u ng=1
-XMP pb pb VDDC VDDC sg13_hv_pmos w={pump_wp} l=2u ng=1
-
-XH1 CLK ckd1 TX2 NT2 w1 NT1 VCTRL1 rstb pb nb VDDC VDRV VSS half
-XH2 ckb ckd2 TX1 NT1 w2 NT2 VCTRL2 rstb pb nb VDDC VDRV VSS half
+XH1 CLK ckd1 TX2 NT2 w1 NT1 VCTRL1 rstb VDDC VDRV VSS half
+XH2 ckb ckd2 TX1 NT1 w2 NT2 VCTRL2 rstb VDDC VDRV VSS half
 .ends ctrl

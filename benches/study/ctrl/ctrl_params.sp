@@ -13,9 +13,8 @@
 .param vcdl_cw  = 10u
 
 * pump and loop filter
-.param pump_rl  = 230u
-.param pump_wb  = 4u
-.param pump_wn  = 1u
+.param pump_wm  = 2u
+.param pump_wn  = 1.25u
 .param pump_wp  = 2u
 .param cf_w     = 36.5u
 

@@ -15,7 +15,7 @@
 VDD VDD 0 {vdd}
 VC  VCTRL 0 0
 VCK CK 0 PULSE(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
-XV  CK XS VCTRL VDD 0 vcdl
+XV  CK XS VCTRL VDD 0 NB vcdl
 
 .control
 set num_threads=1

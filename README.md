@@ -11,9 +11,9 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
     make          # sizes the spec, draws the leaves, tiles bridge and ccbridge, writes their netlists
     make test     # tests and the tank check beside signoff run signoff/txstage.toml, then the prediction check
 
-`make SPEC=specs/other.spec` sizes another spec. Every built file follows the spec of the last build, so switching SPEC, or coming back to one, rebuilds what depends on it. `make test JOBS=2` passes `-j 2` to `signoff run`, for a machine with fewer cores to share. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`), of the bridge's large-signal transition charge (`char/qtrans.tab`), of the controller's VCDL stage (`char/vcdl.tab`) and of its pump and logic delays (`char/logic.tab`), whose tables are committed in `char/`. `tclsh char/run.tcl NAME` reruns one of them.
+`make SPEC=specs/other.spec` sizes another spec. Every built file follows the spec of the last build, so switching SPEC, or coming back to one, rebuilds what depends on it. `make test JOBS=2` passes `-j 2` to `signoff run`, for a machine with fewer cores to share. `make char` reruns the characterisation of the sg13_hv switches (`char/mos_hv.tab`), of the bridge's large-signal transition charge (`char/qtrans.tab`), of the controller's VCDL stage (`char/vcdl.tab`), of its pump's currents against the VCDL's control voltage, which the pump follows (`char/pump.tab`), and of its pump range and logic delays (`char/logic.tab`), whose tables are committed in `char/`. The detector gains at every corner and supply, which the loop sizing also reads, come from a study on the extracted loop (`benches/study/gpd.sh`, table `benches/study/gpd.tab`). `tclsh char/run.tcl NAME` reruns one of them.
 
-`swadt size` prints a summary and writes a sizing report, `build/sizing/NAME.md`, with the finger counts and on-resistances, the tank and load, the predicted power at each coupling and supply, Q_max / Q_need, and the loop: C_F, the VCDL stage count, the predicted lock voltage of each half against the pump's range, and the predicted figure of each planted circuit fault, clean and faulted, at the point where it is aimed. The report flags a switch that sits on its finger budget.
+`swadt size` prints a summary and writes a sizing report, `build/sizing/NAME.md`, with the finger counts and on-resistances, the tank and load, the predicted power at each coupling and supply, Q_max / Q_need, and the loop: C_F, sized so that the loop gain of UP lies within 0.25 to 0.5 at every lock point, the loop gains of UP and DN at every corner and supply, the VCDL stage count, the predicted lock voltage of each half against the pump's range, and the predicted figure of each planted circuit fault, clean and faulted, at the point where it is aimed. The report flags a switch that sits on its finger budget and a loop gain of DN outside that band.
 
 ## Results to expect
 
@@ -48,9 +48,9 @@ The files are arranged as follows.
 |---|---|
 | `swadt/` | the tool: spec reader, link model, sizing, netlist writer and Magic tiling |
 | `specs/` | spec files, one `key value` a line in SI units |
-| `cells/` | leaf schematics (the power stripes, the controller's gates, VCDL stage, pump, bias, C_F unit and gate buffer, and `ctrl.spice`, the controller as leaf instances), and the Magic Tcl and KLayout Python that draw them (`cells/draw/`) |
+| `cells/` | leaf schematics (the power stripes, the controller's gates, VCDL stage, pump, C_F unit and gate buffer, and `ctrl.spice`, the controller as leaf instances), and the Magic Tcl and KLayout Python that draw them (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
-| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` or of the last sign-off run (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle, solver settings, ground jitter, and the ranking of the nets by what merging each saves) with their tables |
+| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` or of the last sign-off run (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle, solver settings, ground jitter, the ranking of the nets by what merging each saves, the loop's cycles at chosen points and the loop and detector gains at every corner and supply) with their tables |
 | `checks/` | the project's own checks: the tank check (an ngspice .ac of the bench tank at 26 couplings, Im(Z_EQ) > 0 and Q_max / Q_need of at least the charge margin), the prediction check, and the ground measure (`make ground`: the wiring resistors and nodes of every net of the extracted `bridge` and `ccbridge`, and the resistance from each power NMOS source to the VSS pin) |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
 | `tests/` | tcltest suites, `tests/cases/` for own inputs, `tests/faults/` for the patches of the planted faults |

@@ -17,17 +17,17 @@ The cost per simulated cycle was measured on the `bridge_open` deck that `signof
 
 ## 2 Extracted ccbridge
 
-`ccbridge` holds the bridge and both DLL halves. Its extracted netlist, as `signoff sim signoff/txstage.toml maxdelay` writes it, holds the following.
+`ccbridge` holds the bridge and both DLL halves. Its extracted netlist, as `signoff extract signoff/txstage.toml ccbridge` wrote it for the repaired loop of `doc/controller.md` section 9 (`make ground`, 2026-12-21), holds the following.
 
 | Item | Count |
 |---|---|
-| MOS devices | 135, of which 99 in the controller (53 NMOS, 46 PMOS, gate buffers included) and 36 in the bridge |
-| rppd segments | 29, the serpentines of the pump bias and of the two VCDL stages (5 resistors in the schematic) |
-| cap_cmim | 18, the 16 units of C_F and the two VCDL stage capacitors |
-| wiring resistors | 3188, of them 553 on VSS (8054 and 5908 on 6ce2ca7, before the ground was drawn as a tree, section 3) |
-| wiring capacitors | 1923 |
+| MOS devices | 136, of which 100 in the controller (53 NMOS, 47 PMOS, gate buffers included) and 36 in the bridge |
+| rppd segments | 24, the serpentines of the two VCDL stages (4 resistors in the schematic); the pump bias's went with the repair |
+| cap_cmim | 36, the 34 units of C_F (17 a half) and the two VCDL stage capacitors |
+| wiring resistors | 3241, of them 626 on VSS (3188 and 553 with the shared pump bias and C_F of 8 squares a half; 8054 and 5908 on 6ce2ca7, before the ground was drawn as a tree, section 3) |
+| wiring capacitors | 1937 |
 
-The controller holds 99 MOS devices against the 100 of the plan. The cost per cycle was measured on the `maxdelay` deck at tt, 3.3 V, k = 0.12, which `benches/study/cost_check.sh` copies from `signoff sim` and reruns with ngspice on one thread with KLU, one run at a time, in three rounds with the `bridge_open` deck of section 1 as the reference. The deck runs from `uic` with Gear integration at the bench's print step of T/200 (section 5). The table gives the transient analysis time of each round (`benches/study/cost_check.tab`, run with up to four other runs of the project on the machine).
+The controller holds 100 MOS devices, the 100 of the plan. Each measurement of sections 3 to 6 names its run; those made before the controller repair had 99. The cost per cycle was measured on the `maxdelay` deck at tt, 3.3 V, k = 0.12, which `benches/study/cost_check.sh` copies from `signoff sim` and reruns with ngspice on one thread with KLU, one run at a time, in three rounds with the `bridge_open` deck of section 1 as the reference. The deck runs from `uic` with Gear integration at the bench's print step of T/200 (section 5). The table gives the transient analysis time of each round (`benches/study/cost_check.tab`, run with up to four other runs of the project on the machine).
 
 | Deck | Seconds, rounds 1 to 3 | Seconds per cycle |
 |---|---|---|

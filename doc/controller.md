@@ -23,21 +23,20 @@ UP ends on NT2's rise, through the window latch, and DN starts on the same rise,
 
 ## 2 Devices
 
-The controller holds 97 MOS devices, all sg13_hv, including both gate buffers. Its bias resistors are rppd and its capacitors cap_cmim, so no ideal element is left. The following table lists them.
+The controller holds 98 MOS devices, all sg13_hv, including both gate buffers. Its bias resistors are rppd and its capacitors cap_cmim, so no ideal element is left. The following table lists them as they stand after the repair of section 9, which took out the shared pump bias (an rppd of 230 um and three MOS) and gave each half's pump a mirror of its own VCDL's bias. Sections 3 to 8 describe the controller before that repair.
 
 | Block | Devices | Sizes |
 |---|---|---|
 | clock chain | NAND2, two inverters | 2/2 um; 1/2 um at L = 2 um |
 | reset inverter | inverter | 1/2 um |
 | window latch | two NOR2 | 1/4 um |
-| pump bias | rppd 230 um x 1 um, NMOS diode, NMOS mirror, PMOS diode | 4/2 um, 1/2 um, 2/2 um |
 | duty limiter, each half | NAND3 | 8/6 um |
 | gate buffer, each half | inverter on VDRV | 40/100 um |
 | VCDL, each half | rppd 250 um x 1 um into a 4/2 um NMOS diode; steal NMOS 4/1 um with 100 um rppd in its source; precharge PMOS 2/0.4 um, switch NMOS 2/0.45 um, starve mirror 1/2 um; cap_cmim 10 x 10 um; inverter 1/3 um at L = 1 um, inverter 1/2 um | 9 MOS |
 | phase detector, each half | sense inverter 2/0.5 um at L 0.45/4 um, gate inverter 1/2 um, NAND2 2/2 um, lock set PMOS 1 um, reset NMOS 1 um, NOR3 1/6 um | 16 MOS |
-| pump, each half | UP source 2/2 um, UP switch 1/0.4 um, DN switch 1/0.45 um, DN source 1/2 um, reset NMOS 1/0.45 um; C_F cap_cmim 36.5 x 36.5 um | 5 MOS |
+| pump, each half | NMOS mirror 2/2 um and PMOS diode 2/2 um, biased from the half's own VCDL (section 9); UP source 2/2 um, UP switch 1/0.4 um, DN switch 1/0.45 um, DN source 1/2 um, reset NMOS 1/0.45 um; C_F cap_cmim 36.5 x 36.5 um in this study | 7 MOS |
 
-Widths are NMOS/PMOS. The clock chain and reset take 10 devices, the window latch 8, the pump bias 3 and each half 38.
+Widths are NMOS/PMOS. The clock chain and reset take 10 devices, the window latch 8 and each half 40.
 
 ## 3 Sizing rules
 
@@ -107,3 +106,137 @@ The drawn controller differs from the study's in two ways that the loop showed a
 swadt predicts the lock time from reset with the model of `swadt::loop::lock_time`. While the deadtime is oversized, the drains follow the tank current once NT1 is off, and TX2 returns high about a quarter period after the middle of NT1's on-time. UP therefore lasts at most T/4 - delay/2 - t_cp, and VCTRL climbs at I_cp times that over C_F until the timing error falls below the window, after which it follows the error with g. At tt, 3.3 V and k = 0.12 the model gives 25 cycles. The start bench on the extracted `ccbridge` reads VCTRL1 climbing 0.08 V to 0.09 V a cycle from cycle 3, with UP pulses of 12 ns to 14 ns ended by TX2's return, and an extra UP of about 2.6 ns at each clock rise while TX2 is still low. Without the lock flip-flop a DN of t_cp follows every cycle in which the drain returns before NT2 rises, and the model then never locks at tt, 3.3 V, k 0.05 and 0.12, and at ss_hot, 3.3 V, k 0.12.
 
 Near lock the detector is not linear. UP follows the timing error, but once NT2 turns on before the drain is sensed, 'a' rises only t_cp after NT2 pulls the drain down, so DN is about t_cp however small the error. The loop then settles into a limit cycle of a few small UPs and one such DN, with VCTRL swinging by about I_cp t_cp / C_F. The DN cycle turns on while the drain is still above the sense threshold. At tt and ss_hot, 3.3 V, the swing stays inside the ZVS window and every turn-on of the last five cycles reads below -10 %. At ff_cold, where K_VCDL and I_cp are largest, and at some 2.5 V points, it does not, and those rows stand open in `signoff/pending`.
+
+## 9 Repair of the loop gain and the DN
+
+### 9.1 The mechanism before the repair
+
+`benches/study/mechanism.sh 40` reran the `settle` decks of the 8-core `.ci/run` of b61fd36 (2026-12-21, a clean clone) at ff_cold, 3.3 V, k 0.05 and at ss_hot, 2.5 V, k 0.09 with the detector's UP and DN nodes saved, and `mechanism.inc` read each cycle: VCTRL at 0.1 period, the deadtime from one gate's fall to the other's rise through a quarter of the supply, the UP and DN widths within the half's period, and the drain at the turn-on that ends the deadtime. Half 1 runs from the clock's rise (NT1 falls, NT2 rises on TX2), half 2 half a period later (NT2 falls, NT1 rises on TX1). The whole run is `benches/study/mechanism_b61fd36.tab`; cycles 20 to 39 follow.
+
+ff_cold, 3.3 V, k 0.05:
+
+| Cycle | VCTRL1 V | Deadtime 1 ns | UP 1 ns | DN 1 ns | TX2 % | VCTRL2 V | Deadtime 2 ns | UP 2 ns | DN 2 ns | TX1 % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 20 | 1.665 | 7.73 | 1.78 | 0.00 | -15.3 | 1.692 | 4.31 | 0.00 | 4.04 | 97.1 |
+| 21 | 1.678 | 8.05 | 2.27 | 0.00 | -15.4 | 1.663 | 7.08 | 1.37 | 0.00 | -16.4 |
+| 22 | 1.694 | 4.65 | 0.00 | 4.02 | 90.1 | 1.677 | 7.26 | 1.54 | 0.00 | -16.3 |
+| 23 | 1.666 | 7.65 | 1.81 | 0.00 | -15.6 | 1.692 | 4.30 | 0.00 | 4.07 | 96.8 |
+| 24 | 1.679 | 7.97 | 2.17 | 0.00 | -15.5 | 1.664 | 7.04 | 1.36 | 0.00 | -16.5 |
+| 25 | 1.694 | 4.64 | 0.00 | 4.01 | 87.4 | 1.677 | 7.24 | 1.54 | 0.00 | -16.4 |
+| 26 | 1.666 | 7.60 | 1.70 | 0.00 | -15.7 | 1.693 | 4.31 | 0.00 | 4.04 | 96.2 |
+| 27 | 1.679 | 7.96 | 2.25 | 0.00 | -15.6 | 1.664 | 7.00 | 1.28 | 0.00 | -16.7 |
+| 28 | 1.695 | 4.63 | 0.00 | 3.72 | 86.0 | 1.677 | 7.23 | 1.53 | 0.00 | -16.5 |
+| 29 | 1.666 | 7.62 | 1.81 | 0.00 | -15.8 | 1.693 | 4.26 | 0.00 | 4.00 | 96.6 |
+| 30 | 1.679 | 7.96 | 2.26 | 0.00 | -15.7 | 1.664 | 6.98 | 1.27 | 0.00 | -16.8 |
+| 31 | 1.695 | 4.60 | 0.00 | 3.72 | 88.0 | 1.678 | 7.23 | 1.53 | 0.00 | -16.5 |
+| 32 | 1.667 | 7.56 | 1.70 | 0.00 | -15.9 | 1.693 | 4.29 | 0.00 | 3.82 | 96.0 |
+| 33 | 1.679 | 7.92 | 2.21 | 0.00 | -15.8 | 1.665 | 6.97 | 1.27 | 0.00 | -16.8 |
+| 34 | 1.695 | 4.62 | 0.00 | 3.75 | 85.2 | 1.678 | 7.21 | 1.54 | 0.00 | -16.6 |
+| 35 | 1.666 | 7.57 | 1.71 | 0.00 | -15.9 | 1.693 | 4.27 | 0.00 | 4.05 | 96.3 |
+| 36 | 1.679 | 7.98 | 2.27 | 0.00 | -15.7 | 1.664 | 6.98 | 1.28 | 0.00 | -16.8 |
+| 37 | 1.695 | 4.59 | 0.00 | 4.03 | 88.3 | 1.678 | 7.22 | 1.53 | 0.00 | -16.6 |
+| 38 | 1.667 | 7.56 | 1.71 | 0.00 | -15.9 | 1.693 | 4.27 | 0.00 | 4.02 | 96.2 |
+| 39 | 1.679 | 7.92 | 2.17 | 0.00 | -15.8 | 1.665 | 6.98 | 1.29 | 0.00 | -16.8 |
+
+ss_hot, 2.5 V, k 0.09:
+
+| Cycle | VCTRL1 V | Deadtime 1 ns | UP 1 ns | DN 1 ns | TX2 % | VCTRL2 V | Deadtime 2 ns | UP 2 ns | DN 2 ns | TX1 % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 20 | 0.9792 | 10.49 | 1.29 | 0.00 | 54.8 | 0.9518 | 8.78 | 1.44 | 0.00 | -14.1 |
+| 21 | 0.9838 | 9.83 | 0.00 | 9.96 | 59.7 | 0.9585 | 8.65 | 1.54 | 0.00 | -14.6 |
+| 22 | 0.9566 | 11.60 | 3.65 | 0.00 | 51.2 | 0.9647 | 7.34 | 0.00 | 2.12 | -15.1 |
+| 23 | 0.9669 | 11.79 | 3.85 | 0.00 | 48.5 | 0.9573 | 7.59 | 0.00 | 1.11 | -14.7 |
+| 24 | 0.9779 | 11.06 | 2.83 | 0.00 | 46.7 | 0.9524 | 8.37 | 1.14 | 0.00 | -14.6 |
+| 25 | 0.9861 | 10.07 | 0.16 | 9.35 | 45.4 | 0.9576 | 8.63 | 1.43 | 0.00 | -14.6 |
+| 26 | 0.9618 | 11.31 | 2.99 | 0.00 | 49.1 | 0.9635 | 7.60 | 0.00 | 1.09 | -14.7 |
+| 27 | 0.9711 | 11.48 | 3.06 | 0.00 | 49.1 | 0.9588 | 7.73 | 0.00 | 0.56 | -14.7 |
+| 28 | 0.9811 | 10.80 | 2.32 | 0.00 | 46.1 | 0.9559 | 8.38 | 1.12 | 0.00 | -14.6 |
+| 29 | 0.9883 | 9.92 | 0.00 | 9.49 | 45.9 | 0.961 | 8.50 | 1.31 | 0.00 | -14.8 |
+| 30 | 0.9618 | 11.44 | 3.40 | 0.00 | 47.9 | 0.9666 | 7.36 | 0.00 | 2.12 | -15.2 |
+| 31 | 0.9715 | 11.54 | 3.69 | 0.00 | 47.0 | 0.9595 | 7.63 | 0.00 | 1.08 | -14.8 |
+| 32 | 0.9818 | 10.80 | 2.18 | 0.00 | 44.8 | 0.9552 | 8.42 | 1.08 | 0.00 | -14.6 |
+| 33 | 0.9891 | 9.82 | 0.00 | 9.54 | 45.0 | 0.9605 | 8.54 | 1.28 | 0.00 | -14.8 |
+| 34 | 0.9626 | 11.35 | 3.10 | 0.00 | 47.1 | 0.9662 | 7.43 | 0.00 | 2.17 | -15.0 |
+| 35 | 0.9722 | 11.47 | 3.19 | 0.00 | 46.9 | 0.9598 | 7.68 | 0.00 | 0.90 | -14.9 |
+| 36 | 0.9823 | 10.74 | 2.15 | 0.00 | 44.3 | 0.9563 | 8.38 | 1.11 | 0.00 | -14.7 |
+| 37 | 0.9894 | 9.85 | 0.00 | 9.50 | 45.3 | 0.9615 | 8.48 | 1.34 | 0.00 | -14.9 |
+| 38 | 0.9629 | 11.40 | 3.41 | 0.00 | 46.8 | 0.967 | 7.34 | 0.00 | 2.45 | -15.2 |
+| 39 | 0.9726 | 11.47 | 3.23 | 0.00 | 46.5 | 0.9599 | 7.66 | 0.00 | 1.11 | -14.8 |
+
+At ff_cold both halves repeat a cycle of three, one cycle apart: two UPs of 1.3 ns to 2.3 ns, then a DN of 3.7 ns to 4.1 ns, about twice the characterised t_cp of 1.88 ns, in a cycle whose deadtime has fallen to 4.3 ns to 4.7 ns and whose turn-on finds the drain at 85 % to 97 % of the supply. An UP of about 2.2 ns raises VCTRL1 by 16 mV and shortens the next deadtime by 3.3 ns, about 210 ns/V, twice the 100 ns/V that the VCDL table gives there, and the DN that follows lengthens it by 3.0 ns. This is the overshoot and the DN of a whole compensation delay that section 4.2 of the plan and finding 26 of the review describe.
+
+At ss_hot, 2.5 V, half 1 repeats a cycle of four from cycle 26: three UPs of 2.1 ns to 3.7 ns and one DN of 9.5 ns, more than twice t_cp of 4.35 ns there (cycles 21 to 25 hold the same pattern with DNs of 9.3 ns and 10.0 ns). Its deadtime stays between 9.8 ns and 11.8 ns and every turn-on finds TX2 at 44 % to 60 %, while half 2 turns on soft in every cycle (-14.1 % to -15.2 %). One DN undoes the three UPs, as the note after finding 39 of the review describes. The table shows no mechanism other than these two.
+
+### 9.2 Which repair
+
+The spread of K_VCDL I_cp over the corners came from the pump's fixed bias: at the predicted lock of half 1 at k 0.12 it ran from 335 ns uA/V at ss_hot, 2.5 V to 1161 ns uA/V at ff_cold, 3.3 V, 3.5 to 1 (the VCDL and logic tables of b61fd36). A current-starved stage's delay goes as one over its starving current I_T, so K_VCDL I_T is about the delay times dI_T/dVCTRL, and the delay at lock is about the same at every corner. A pump that mirrors I_T therefore takes out the spread of the current at lock and leaves that of the steal device's slope: K_VCDL I_T ran from 231 to 432 ns uA/V, 1.9 to 1 (a DC run of the VCDL's bias at every corner and supply, not kept). Widening the steal device from 4 um to 32 um moved that only to 1.84 to 1, since the slope is set mostly by the steal resistor and the diode's share against the load resistor. So each half's pump now mirrors its own VCDL's diode (`cells/pump.spice`): an NMOS mirror and a PMOS diode feed the UP source, the DN source takes the diode's gate directly, and the shared rppd bias went. At VCTRL = 0 V, in reset, I_T is 1.4 to 2.5 times its value at lock, so the pump is strongest while the deadtime is far too long.
+
+The DN strength and C_F were settled by `signoff sim settle` on the working tree, 40 cycles from the predicted lock voltage (2026-12-21):
+
+| Trial | ff_cold, 3.3 V, k 0.05 | ff_cold, k 0.12, 2.5 / 3.3 V | ff_cold, 2.5 V, k 0.05 | ss_hot, 2.5 V, k 0.05 | ss_hot, 2.5 V, k 0.09 | tt, 3.3 V, k 0.12 |
+|---|---|---|---|---|---|---|
+| before, fixed bias, C_F of 8 squares (sign-off run of b61fd36) | 96.3 % | 66.8 % / 60.9 % | 98.9 % | 4.0 % | 47.1 % | -14.3 % |
+| UP 2 I_T, DN I_T, C_F of 16 squares | -18.5 % | -20.2 % / -16.8 % | -22.7 % | -6.3 % | 5.0 % | -15.5 % |
+| UP 2 I_T, DN 2 I_T, C_F of 16 squares | -17.0 % | | | -4.0 % | 17.0 % | -15.0 % |
+
+The ff_cold points turn on soft with either DN. At ss_hot, 2.5 V, k 0.09 the DN decides. `benches/study/mechanism.sh` on both trials' decks showed half 1 there settling slowly: with the DN of I_T the drain at turn-on fell from 27 % at cycle 18 to between 4.6 % and 5.0 % from cycle 29 on, at a deadtime of 8.96 ns with UPs of 0.3 ns to 0.5 ns and DNs of at most 0.7 ns, while with the DN of 2 I_T it stood at 8.2 % at cycle 39 after DNs of 3 ns to 9 ns. Half 2 at the same point settled at -16.4 % and 7.58 ns: half 1 locks 1.4 ns later than half 2 there, so its turn-on sits near the late edge of the window. A DN weaker than UP is therefore kept. Its strength, 1.25 I_T against 2 I_T for UP, comes from the loop gains of section 9.3.
+
+### 9.3 Detector gain and loop gain at every corner and supply
+
+`benches/study/gpd.sh` builds a `loopstep` deck for each corner and supply at k 0.12 from the corner header of that point's `settle` deck and the body of the `loopstep` deck, moves the charge step to cycle 13, after the loop has settled from its own corner's predicted lock voltage, and steps VCTRL1 by 30 mV down, which the detector answers with UP, and up, which it answers with DN. The loop gain is the first correction over the step, and G_PD is that gain over K_VCDL I / C_F with the slope of `char/vcdl.tab` and the current of `char/pump.tab` at the mean VCTRL1 of the correction. The run on the decks that `signoff sim` wrote for the working tree with the pump of UP 2 I_T and DN I_T and C_F of 14 squares (2026-12-21, `benches/study/gpd_runs.tab`) gave:
+
+| Corner, supply | VCTRL1 | drift before the step | g of UP | G_PD of UP | g of DN | G_PD of DN | DN after the step | ripple of VCTRL1, times K_VCDL |
+|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 V | 1.190 V | 1.0 mV | 0.466 | 2.52 | 0.341 | 3.24 | 7.05 ns | 21 mV, 1.7 ns |
+| tt, 3.3 V | 1.488 V | 2.8 mV | 0.477 | 2.32 | 0.317 | 2.80 | 4.68 ns | 48 mV, 3.2 ns |
+| ss_hot, 2.5 V | 0.965 V | 1.7 mV | 0.469 | 3.50 | 0.424 | 5.88 | 6.23 ns | 18 mV, 1.0 ns |
+| ss_hot, 3.3 V | 1.245 V | 0.7 mV | 0.513 | 3.21 | 0.296 | 3.53 | 3.74 ns | 36 mV, 1.7 ns |
+| ff_cold, 2.5 V | 1.334 V | 1.3 mV | 0.449 | 1.97 | 0.273 | 1.95 | 6.41 ns | 25 mV, 2.8 ns |
+| ff_cold, 3.3 V | 1.654 V | -1.7 mV | 0.462 | 1.91 | 0.240 | 1.71 | 4.13 ns | 62 mV, 5.4 ns |
+
+With 14 squares the loop gain of UP lay between 0.449 and 0.513 at every corner and supply, a spread of 1.14 to 1: the detector gain itself follows the corners the other way, 3.2 to 3.5 at ss_hot, where K_VCDL I_up is least, against 1.9 to 2.0 at ff_cold. Its factor of about 2 at tt is the one that section 4.2 of the plan takes from `loopstep`. The DN of the step up lasted 3.7 ns to 7.1 ns against an error of 1.5 ns to 2.6 ns of deadtime, so DN does not follow the error: it is the jump of a compensation delay and the drain's pull-down that section 4.2 names, and its gain spread 1.8 to 1, from 0.240 at ff_cold, 3.3 V to 0.424 at ss_hot, 2.5 V. The ripple is the span of VCTRL1 over the first 0.45 period of the three cycles before the step, read against the bench's ground, so it holds the ground's bounce as well; times K_VCDL it reaches 5.4 ns at ff_cold, 3.3 V.
+
+swadt reads both gains from `benches/study/gpd.tab`, which `gpd.tcl` wrote from the logs of that run with the pump table of that design, after which the DN source was widened (below). Its sizing takes G_PD K_VCDL I_up at every one of the 48 lock points (both halves, four couplings, every corner and supply) at the lock voltage it predicts, with the slope and current of the tables there. Those products spread 1.21 to 1, so C_F places the loop gain of UP inside 0.25 to 0.5 everywhere: from the 17 squares that fu_ratio = 15 gives at tt, 3.3 V, the band keeps 17, for a predicted 0.389 to 0.470. The DN's gain spreads too widely for one C_F to hold both, since its G_PD ranges 3.4 to 1: with DN of I_T the products of DN and UP together spread 2.5 to 1, and with the DN of 1.25 I_T that the design takes 2.13 to 1. DN of 1.25 I_T puts it at a predicted 0.232 to 0.459, which the sizing report flags, and a DN stronger still would lift the ss_hot point where the DN already decides (section 9.2). The same rule sizes `tests/cases/spec_50mw.spec` with 23 squares, for a loop gain of UP of 0.254 to 0.349 and of DN of 0.163 to 0.336.
+
+### 9.4 The repaired loop in sign-off
+
+The whole `signoff run` of the working tree on 2026-12-21 (the layout of the commit that holds this section; its `.ci/run` is named in `doc/budget.md`) read the following for the closed-loop rows, each the worst of the last 8 cycles:
+
+| Row | Points | Least | Greatest | Limit |
+|---|---|---|---|---|
+| zvs (`settle`, 3.3 V, k 0.05, 0.12, 0.3) | 9 | -18.6 % (ff_cold, k 0.05) | -11.6 % (ss_hot, k 0.12) | at most 10 % |
+| zvs_2v5 (`settle`, 2.5 V) | 9 | -22.5 % (ff_cold, k 0.05) | -5.9 % (ss_hot, k 0.05) | at most 10 % |
+| zvs_least (`settle`, 3.3 V, k 0.09) | 3 | -16.8 % (ff_cold) | -10.7 % (ss_hot) | at most 10 % |
+| zvs_2v5_least (`settle`, 2.5 V, k 0.09) | 3 | -20.4 % (ff_cold) | 5.2 % (ss_hot) | at most 10 % |
+| zvs_reset (`start`, 3.3 V) | 9 | -18.9 % (ff_cold, k 0.05) | -11.6 % (ss_hot, k 0.05) | at most 10 % |
+| lock (`start`, 3.3 V) | 9 | 21 cycles (ff_cold, k 0.3) | 42 cycles (ss_hot, k 0.05) | |
+
+Efficiency lies between 87.0 % (ss_hot, 2.5 V, k 0.05) and 94.9 %, shoot-through between -0.087 % and -0.002 %, and the controller draws 86.9 uA to 165.5 uA, against 99 uA to 202 uA with the shared bias. `start` at 2.5 V, k 0.05 (the stretch row lock_2v5) gave no lock at two of its three corners within 60 cycles; the slew from reset is part 2's.
+
+`benches/study/mechanism.sh 40` on the `settle` decks of that run (`benches/study/mechanism.tab`) shows every turn-on from cycle 10 at the points of greatest and least predicted loop gain of UP, ss_hot, 3.3 V, k 0.05 (0.470) and ff_cold, 2.5 V, k 0.3 (0.389), and at the two points of section 9.1:
+
+| Point | Drain of half 1 | Drain of half 2 | Largest UP | Largest DN | Deadtime of half 1 |
+|---|---|---|---|---|---|
+| ss_hot, 3.3 V, k 0.05 | -13.0 % to -10.6 % | -16.0 % to -14.9 % | 0.29 ns | 0.33 ns | 7.37 ns to 7.67 ns |
+| ff_cold, 2.5 V, k 0.3 | -21.6 % to -20.6 % | -22.0 % to -21.0 % | 0.50 ns | 0.49 ns | 7.55 ns to 7.86 ns |
+| ff_cold, 3.3 V, k 0.05 | -20.4 % to -17.6 % | -21.8 % to -18.3 % | 0.43 ns | 0.95 ns | 5.98 ns to 6.58 ns |
+| ss_hot, 2.5 V, k 0.09 | 49.7 % down to 4.9 % | -16.5 % to -13.6 % | 2.19 ns | 9.67 ns | 10.69 ns down to 8.97 ns |
+
+The limit cycles of section 9.1 are gone: at ff_cold, 3.3 V the DNs are at most 0.95 ns and every turn-on is soft. At ss_hot, 2.5 V, k 0.09 half 1 starts from the preset with its deadtime 1.7 ns too long, takes DNs of 9.7 ns and 7.6 ns at cycles 12 and 16, and then creeps: the drain rings back before NT2 rises and cuts UP short, so UPs of 0.3 ns to 2.2 ns move the deadtime by at most 0.4 ns a cycle, and the drain at turn-on falls below 10 % at cycle 27 and settles at 4.9 % to 5.2 % from cycle 33. The bench reads 5.2 % over its last 8 cycles; a 20-cycle `settle` would read 48 % there.
+
+The second spec, `tests/cases/spec_50mw.spec` (50 mW, fu_ratio 20, 4 NMOS fingers), was sized by the same rule (C_F of 23 squares, loop gain of UP 0.254 to 0.349), laid out, checked clean in DRC and LVS, and run through `signoff sim settle` for 40 cycles on the working tree (2026-12-21): -15.8 % at tt, 3.3 V, k 0.12 and -19.9 % at ff_cold, 3.3 V, k 0.05, its k_nom and k_min. Its first layout failed LVS: with two leaves a switch, the metal7 columns of TX1 and TX2 ended at the NMOS's middle less half their gap, short of its drain rows, so no via6 joined them. The tiler now lets a drain column reach at least 2.2 um over its NMOS's drain rows, which leaves the reference layout as it was.
+
+### 9.5 DN step, ripple and early margin at every corner and supply
+
+`benches/study/gpd.sh 0.09 gpd_check` reran the gain study on the repaired loop (C_F of 17 squares, DN of 1.25 I_T), on decks that `signoff sim` wrote for the working tree at k 0.09, the coupling of the least Q_max / Q_need, where the deadtime scan of the extracted bridge gives its ZVS window (`benches/study/dead_scan.tab`: the deadtime span with the drain at 10 % or less at bench gate drive). Its runs are `benches/study/gpd_check_runs.tab`. The early margin is the settled deadtime of half 1 in the cycle before the step less the window's early edge; the deadtime of the loop runs between the gates' edges through a quarter of the supply, and the scan's between the bench's drives, so the two compare to a fraction of a ns. The DN step is the first correction after the step up, in deadtime: its VCTRL1 change times K_VCDL.
+
+| Corner, supply | Drift before the step | g of UP | g of DN | Deadtime of half 1 | Drain | Window | Early margin | DN width | DN step | Ripple times K_VCDL |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 V | 2.4 mV | 0.373 | 0.375 | 9.05 ns | -11.9 % | 4.19 to 10.25 ns | 4.86 ns | 7.36 ns | 0.75 ns | 1.9 ns |
+| tt, 3.3 V | 1.9 mV | 0.373 | 0.350 | 8.57 ns | -13.0 % | 4.81 to 10.69 ns | 3.76 ns | 5.24 ns | 0.58 ns | 3.2 ns |
+| ss_hot, 2.5 V | -10.2 mV | 0.427 | 0.712 | 11.28 ns | 51.8 % | 4.12 to 10.12 ns | 7.16 ns | 9.71 ns | 0.62 ns | 1.3 ns |
+| ss_hot, 3.3 V | 1.5 mV | 0.405 | 0.475 | 9.56 ns | -3.5 % | 4.75 to 10.56 ns | 4.81 ns | 6.38 ns | 0.50 ns | 1.8 ns |
+| ff_cold, 2.5 V | 3.9 mV | 0.309 | 0.279 | 9.14 ns | -16.9 % | 4.38 to 10.44 ns | 4.76 ns | 6.67 ns | 0.98 ns | 3.3 ns |
+| ff_cold, 3.3 V | -1.9 mV | 0.383 | 0.237 | 9.00 ns | -13.8 % | 5.12 to 10.94 ns | 3.88 ns | 4.18 ns | 0.61 ns | 5.3 ns |
+
+With the loop settled, the loop gain of UP lies between 0.309 and 0.405 at five corners and supplies, against the 0.389 to 0.470 that swadt predicts over the lock points, and that of DN between 0.237 and 0.475. At ss_hot, 2.5 V the loop had not settled before the step: VCTRL1 still moved 10.2 mV in the cycle before it, the deadtime stood at 11.3 ns with the drain at 51.8 %, as in the slow creep of section 9.4, so that row's gains are not a loop gain. Each DN step is 0.5 ns to 1.0 ns of deadtime against an early margin of 3.8 ns to 4.9 ns, well inside it, though the DN after a step of 20 mV to 27 mV lasts 4.2 ns to 7.4 ns and does not follow the error. The settled deadtime lies 1.0 ns to 2.1 ns from the window's late edge, nearer that edge than the early one. The ripple of VCTRL1, read against the bench's ground, times K_VCDL, is 1.3 ns to 5.3 ns, more than the DN step; it holds the ground's bounce at the gate edges, which the VCDL's steal device, tied to the same ground, does not see whole, and no run here separated the two.
