@@ -1306,8 +1306,8 @@ The controller repair took over findings 26, 30 and 32 of the third review
 and the mechanism at ss_hot, 2.5 V of the note after finding 39. Its study
 and figures are in ``doc/controller.md`` section 9. Unless a row names
 another run, the figures come from a whole ``signoff run`` of the working
-tree on 2026-12-21, before the commit that holds this section; the
-``.ci/run`` of that commit is named in ``doc/budget.md``.
+tree on 2026-12-21 with the layout of 0ad607e; the ``.ci/run`` of 0ad607e
+(``doc/budget.md`` section 6) read the same rows within 0.2 point.
 
 .. list-table::
    :header-rows: 1

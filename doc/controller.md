@@ -169,7 +169,7 @@ At ss_hot, 2.5 V, half 1 repeats a cycle of four from cycle 26: three UPs of 2.1
 
 ### 9.2 Which repair
 
-The spread of K_VCDL I_cp over the corners came from the pump's fixed bias: at the predicted lock of half 1 at k 0.12 it ran from 335 ns uA/V at ss_hot, 2.5 V to 1161 ns uA/V at ff_cold, 3.3 V, 3.5 to 1 (the VCDL and logic tables of b61fd36). A current-starved stage's delay goes as one over its starving current I_T, so K_VCDL I_T is about the delay times dI_T/dVCTRL, and the delay at lock is about the same at every corner. A pump that mirrors I_T therefore takes out the spread of the current at lock and leaves that of the steal device's slope: K_VCDL I_T ran from 231 to 432 ns uA/V, 1.9 to 1 (a DC run of the VCDL's bias at every corner and supply, not kept). Widening the steal device from 4 um to 32 um moved that only to 1.84 to 1, since the slope is set mostly by the steal resistor and the diode's share against the load resistor. So each half's pump now mirrors its own VCDL's diode (`cells/pump.spice`): an NMOS mirror and a PMOS diode feed the UP source, the DN source takes the diode's gate directly, and the shared rppd bias went. At VCTRL = 0 V, in reset, I_T is 1.4 to 2.5 times its value at lock, so the pump is strongest while the deadtime is far too long.
+The spread of K_VCDL I_cp over the corners came from the pump's fixed bias: at the predicted lock of half 1 at k 0.12 it ran from 335 ns uA/V at ss_hot, 2.5 V to 1161 ns uA/V at ff_cold, 3.3 V, 3.5 to 1 (the VCDL and logic tables of b61fd36). A current-starved stage's delay goes as one over its starving current I_T, so K_VCDL I_T is about the delay times dI_T/dVCTRL, and the delay at lock is about the same at every corner. A pump that mirrors I_T therefore takes out the spread of the current at lock and leaves that of the steal device's slope: K_VCDL I_T ran from 231 to 432 ns uA/V, 1.9 to 1 (a DC run of the VCDL's bias at every corner and supply, not kept). Widening the steal device from 4 um to 32 um moved the spread of dI_T/dVCTRL, at the same I_T, only from 1.90 to 1.84 to 1 (the same DC runs), since the slope is set mostly by the steal resistor and the diode's share against the load resistor. So each half's pump now mirrors its own VCDL's diode (`cells/pump.spice`): an NMOS mirror and a PMOS diode feed the UP source, the DN source takes the diode's gate directly, and the shared rppd bias went. At VCTRL = 0 V, in reset, I_T is 1.4 to 2.5 times its value at lock, so the pump is strongest while the deadtime is far too long.
 
 The DN strength and C_F were settled by `signoff sim settle` on the working tree, 40 cycles from the predicted lock voltage (2026-12-21):
 
@@ -200,7 +200,7 @@ swadt reads both gains from `benches/study/gpd.tab`, which `gpd.tcl` wrote from 
 
 ### 9.4 The repaired loop in sign-off
 
-The whole `signoff run` of the working tree on 2026-12-21 (the layout of the commit that holds this section; its `.ci/run` is named in `doc/budget.md`) read the following for the closed-loop rows, each the worst of the last 8 cycles:
+The whole `signoff run` of the working tree on 2026-12-21, with the layout of 0ad607e, read the following for the closed-loop rows, each the worst of the last 8 cycles. The `.ci/run` of 0ad607e (`doc/budget.md` section 6) read every drain row within 0.2 point of these, efficiency within 0.01 point, f_u = 573 kHz and the same lock cycles.
 
 | Row | Points | Least | Greatest | Limit |
 |---|---|---|---|---|
@@ -222,7 +222,7 @@ Efficiency lies between 87.0 % (ss_hot, 2.5 V, k 0.05) and 94.9 %, shoot-through
 | ff_cold, 3.3 V, k 0.05 | -20.4 % to -17.6 % | -21.8 % to -18.3 % | 0.43 ns | 0.95 ns | 5.98 ns to 6.58 ns |
 | ss_hot, 2.5 V, k 0.09 | 49.7 % down to 4.9 % | -16.5 % to -13.6 % | 2.19 ns | 9.67 ns | 10.69 ns down to 8.97 ns |
 
-The limit cycles of section 9.1 are gone: at ff_cold, 3.3 V the DNs are at most 0.95 ns and every turn-on is soft. At ss_hot, 2.5 V, k 0.09 half 1 starts from the preset with its deadtime 1.7 ns too long, takes DNs of 9.7 ns and 7.6 ns at cycles 12 and 16, and then creeps: the drain rings back before NT2 rises and cuts UP short, so UPs of 0.3 ns to 2.2 ns move the deadtime by at most 0.4 ns a cycle, and the drain at turn-on falls below 10 % at cycle 27 and settles at 4.9 % to 5.2 % from cycle 33. The bench reads 5.2 % over its last 8 cycles; a 20-cycle `settle` would read 48 % there.
+The drain at turn-on of `mechanism.inc` agrees with the bench's own measure: the worst of cycles 33 to 39 of these four reruns lies within 0.03 point of the sign-off run's vds_on_pct at each point (-18.57 % against -18.57 %, 5.16 % against 5.19 %, whose last read cycle, 40, `mechanism.inc` does not print, -12.85 % against -12.84 %, and -20.90 % against -20.90 %). The limit cycles of section 9.1 are gone: at ff_cold, 3.3 V the DNs are at most 0.95 ns and every turn-on is soft. At ss_hot, 2.5 V, k 0.09 half 1 starts from the preset with its deadtime 1.7 ns too long, takes DNs of 9.7 ns and 7.6 ns at cycles 12 and 16, and then creeps: the drain rings back before NT2 rises and cuts UP short, so UPs of 0.3 ns to 2.2 ns move the deadtime by at most 0.4 ns a cycle, and the drain at turn-on falls below 10 % at cycle 27 and settles at 4.9 % to 5.2 % from cycle 33. The bench reads 5.2 % over its last 8 cycles; a 20-cycle `settle` would read 48 % there.
 
 The second spec, `tests/cases/spec_50mw.spec` (50 mW, fu_ratio 20, 4 NMOS fingers), was sized by the same rule (C_F of 23 squares, loop gain of UP 0.254 to 0.349), laid out, checked clean in DRC and LVS, and run through `signoff sim settle` for 40 cycles on the working tree (2026-12-21): -15.8 % at tt, 3.3 V, k 0.12 and -19.9 % at ff_cold, 3.3 V, k 0.05, its k_nom and k_min. Its first layout failed LVS: with two leaves a switch, the metal7 columns of TX1 and TX2 ended at the NMOS's middle less half their gap, short of its drain rows, so no via6 joined them. The tiler now lets a drain column reach at least 2.2 um over its NMOS's drain rows, which leaves the reference layout as it was.
 
