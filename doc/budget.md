@@ -213,6 +213,8 @@ In the 8-core run of 7122832 the runs of the spec stage took 285 minutes of wall
 
 `.ci/run` of 273cf59, which sets `start` at ff_cold, 2.5 V back to 1e-15 C, ran once more on a clean clone with an empty HOME on the 8 cores of the slower host on 2026-12-21. It ended green with SIGNOFF OPEN in 50.3 minutes and 289 core-minutes (DRC, LVS and extraction 82 s, 18 s and 61 s, spec rows 38.5 minutes, faults 11.5 minutes). That `start` run took 13.0 minutes against 10.1 minutes at the default tolerance in the run of 7122832, and read 98.4 %. `loopstep` read f_u = 1734 kHz, and `lock_flipflop` was caught at 12.5 %.
 
+The `.ci/run` of c0d68e1, which differs from 0ad607e in its documents only, ran the spec stage alike (36.2 minutes, no row changed its verdict), but the faulted run of `vcdl_stage_dropped`, which turns on hard in every cycle at ff_cold, 2.5 V, k 0.3, stopped at 5.24 us on a timestep too small at a wiring node of VCTRL1 at the default charge tolerance, so the fault check failed and the run ended red (SIGNOFF FAIL). The extraction named the nodes in another order than in the run of 0ad607e, which had run the same deck. `settle` at ff_cold therefore keeps 1e-15 C as `start` does (section 5).
+
 `.ci/run` of 0ad607e, the controller repair's part 1 (`doc/controller.md` section 9: each pump mirrors its VCDL, C_F of 17 squares a half against 8, the loop settled at every point), ran on a clean clone with an empty HOME on the 8 cores of the same host on 2026-12-21, with nothing else running. It ended green with SIGNOFF OPEN in 45.7 minutes and 285 core-minutes, the CPU time of the whole machine over the run from `/proc/stat` (DRC, LVS and extraction 74 s, 19 s and 51 s, spec rows 36.7 minutes, faults 8.8 minutes, 397 tests). `settle` still runs 40 cycles and `start` 60, and `start` at ff_cold keeps 1e-15 C. `loopstep` read f_u = 573 kHz against 592 kHz predicted. No 2-core run of it was made.
 
 The 8-core run misses the 35 minutes that the sign-off budget issue set, by 9.5 minutes on 0ebc71d and by 18.9 and 15.3 minutes for 7122832 and 273cf59 on the slower host, and the 2-core run took 144.7 minutes, past CI's hard limit of 120 minutes by 24.7 and the specification's 60 by 84.7. Both misses stand as `miss:` rows in `signoff/pending`. Two cores ran each closed-loop run about as fast as one core alone (`start` at ff_cold, 3.3 V, k 0.05 in 858 s against 887 s alone in `cost_loop.sh` below), so the 2-core run is the sum of its runs split in two, with the fault stage after it.
