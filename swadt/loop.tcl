@@ -482,11 +482,11 @@ proc swadt::loop::filter {k_vcdl i_cp fu_ratio frequency} {
 # ----------------------------------------------------------------------------
 # Band of the loop gain
 # ----------------------------------------------------------------------------
-# Each product is G_PD K_VCDL I_up or G_PD,DN K_VCDL I_dn at one lock point,
-# so that product over C_F is that point's loop gain of UP or of DN. From
-# the count of squares that the nominal sizing gives, squares are added
-# while the greatest gain lies above the band and taken off while the least
-# lies below it and one square fewer keeps the greatest inside. Products spread wider than the
+# Each product is G_PD K_VCDL I_up at one lock point, so that product over
+# C_F is that point's loop gain of UP. From the count of squares that the
+# nominal sizing gives, squares are added while the greatest gain lies
+# above the band and taken off while the least lies below it and one
+# square fewer keeps the greatest inside. Products spread wider than the
 # band, or a count that still leaves a gain outside it, fail the sizing.
 # Returns the count of squares.
 
@@ -608,20 +608,10 @@ proc swadt::loop::run {spec presets vcdl logic pump gpd} {
     lassign [stage_count $vcdl $logic $points] stages short
     set locks  [locks $vcdl $logic $points $stages]
 
+    # gain products at every lock point, and the nominal one among them
     set top [dict get $spec vdd_max]
-    set nominal {}
-    foreach lock $locks {
-        if {[dict get $lock half] == 1 && [dict get $lock corner] eq "tt"
-                && [dict get $lock vdd] == $top && [dict get $lock k] == [dict get $spec k_nom]} {
-            set nominal $lock
-        }
-    }
-    if {$nominal eq ""} {
-        error "no lock point of half 1 at tt, $top V, k_nom = [dict get $spec k_nom]"
-    }
-
-    # gain products at every lock point
     set gains {}
+    set nominal {}
     foreach lock $locks {
         set corner [dict get $lock corner]
         set vdd    [dict get $lock vdd]
@@ -633,14 +623,22 @@ proc swadt::loop::run {spec presets vcdl logic pump gpd} {
         lassign $currents up dn
         set g_pd   [dict get [entry $gpd $corner $vdd] g_pd]
         set g_dn   [dict get [entry $gpd $corner $vdd] g_pd_dn]
-        lappend gains [dict merge $lock [dict create k_vcdl $k i_up $up i_dn $dn g_pd $g_pd \
+        set gain [dict merge $lock [dict create k_vcdl $k i_up $up i_dn $dn g_pd $g_pd \
             product [expr {$g_pd * $k * $up}] product_dn [expr {$g_dn * $k * $dn}]]]
+        lappend gains $gain
+        if {[dict get $lock half] == 1 && $corner eq "tt" && $vdd == $top
+                && [dict get $lock k] == [dict get $spec k_nom]} {
+            set nominal $gain
+        }
+    }
+    if {$nominal eq ""} {
+        error "no lock point of half 1 at tt, $top V, k_nom = [dict get $spec k_nom]"
     }
 
     set stage  [entry $vcdl tt $top]
-    set k_vcdl [expr {$stages * [slope $stage [dict get $nominal vctrl]]}]
-    lassign [current [entry $pump tt $top] [dict get $nominal vctrl]] i_up i_dn
-    set g_pd   [dict get [entry $gpd tt $top] g_pd]
+    foreach key {k_vcdl i_up i_dn g_pd} {
+        set $key [dict get $nominal $key]
+    }
     set filter [filter [expr {$g_pd * $k_vcdl}] $i_up [dict get $spec fu_ratio] [dict get $spec frequency]]
     set units  [band [lmap gain $gains {dict get $gain product}] [dict get $filter units] \
         [dict get $filter unit]]
@@ -665,7 +663,6 @@ proc swadt::loop::run {spec presets vcdl logic pump gpd} {
                 * [dict get $blocks t_cp] / $cf}}]
             lappend rows [dict create corner $corner vdd $vdd \
                 i_cp    [dict get $blocks i_up] \
-                i_reset_dn [dict get $blocks i_dn] \
                 i_up    [tcl::mathfunc::min {*}[lmap gain $here {dict get $gain i_up}]] \
                 i_up_high [tcl::mathfunc::max {*}[lmap gain $here {dict get $gain i_up}]] \
                 g_pd    [dict get [entry $gpd $corner $vdd] g_pd] \

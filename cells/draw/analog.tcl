@@ -491,7 +491,6 @@ proc swadt::row::vcdl {{name vcdl} {parameters {}}} {
 
 proc swadt::row::pump {{name pump} {parameters {}}} {
     variable rules
-    variable analog
     set p [dict merge {supply VDD} $parameters]
     dict with rules {}
     dict with p {}
