@@ -17,15 +17,30 @@ proc swadt::layout::run {sizing_path} {
     set sizing $::swadt::layout::loaded::sizing
     namespace delete ::swadt::layout::loaded
 
+    # Each switch tiles whole leaves, and an odd stripe left over goes to a
+    # one-stripe leaf at one end of its array.
     set pleaf [swadt::leaves::read [file join $root cells pfinger.spice]]
     set nleaf [swadt::leaves::read [file join $root cells nfinger.spice]]
+    set counts [dict create]
     foreach {key leaf} [list pmos $pleaf nmos $nleaf] {
+        foreach field {fingers finger_um} {
+            if {![dict exists $sizing ${key}_$field]} {
+                error "$sizing_path: no ${key}_$field in the sizing dict"
+            }
+        }
         set fingers [dict get $sizing ${key}_fingers]
+        if {![string is entier -strict $fingers] || $fingers < 1} {
+            error "$sizing_path: ${key}_fingers \"$fingers\" is not a finger count"
+        }
+        set stripes [dict get $leaf stripes]
+        set leaves [expr {$fingers / $stripes}]
+        set end [expr {$fingers % $stripes}]
         if {[dict get $sizing ${key}_finger_um] != [dict get $leaf width_um]
-                || $fingers % [dict get $leaf stripes] != 0} {
+                || $leaves < 1 || $end > 1} {
             error "$key: $fingers fingers of [dict get $sizing ${key}_finger_um] um do not tile\
                 [dict get $leaf stripes]-stripe leaves of [dict get $leaf width_um] um"
         }
+        dict set counts $key [list $leaves $end]
     }
 
     # tiling, in Magic
@@ -33,8 +48,8 @@ proc swadt::layout::run {sizing_path} {
     set folder [file join $build layout]
     file mkdir $folder [file join $folder mag] [file join $build gds] [file join $build netlist]
     set tile [dict create root $root out [file join $folder mag] \
-        pmos_leaves [expr {[dict get $sizing pmos_fingers] / [dict get $pleaf stripes]}] \
-        nmos_leaves [expr {[dict get $sizing nmos_fingers] / [dict get $nleaf stripes]}] \
+        pmos_leaves [lindex [dict get $counts pmos] 0] pmos_end [lindex [dict get $counts pmos] 1] \
+        nmos_leaves [lindex [dict get $counts nmos] 0] nmos_end [lindex [dict get $counts nmos] 1] \
         pmos_width [dict get $pleaf width_um] pmos_length [dict get $pleaf length_um] \
         nmos_width [dict get $nleaf width_um] nmos_length [dict get $nleaf length_um]]
     # the central block's leaf netlist, written first because the tiler reads it

@@ -3,7 +3,8 @@
 # ============================================================================
 # Run inside Magic with the kit's magicrc. The caller sets ::tile, a dict
 # with root, out, pmos_leaves, nmos_leaves, pmos_width, pmos_length,
-# nmos_width and nmos_length (microns).
+# nmos_width and nmos_length (microns), and optionally pmos_end and nmos_end
+# (1 where a switch ends in a one-stripe leaf).
 
 source [file join [dict get $::tile root] cells draw finger.tcl]
 
@@ -68,9 +69,10 @@ proc swadt::tile::port_label {text layer x y} {
 # Leaves
 # ----------------------------------------------------------------------------
 
-proc swadt::tile::leaf {name type length width folder {cuts {}}} {
+proc swadt::tile::leaf {name type length width folder {cuts {}} {stripes 2}} {
     load $name -silent
-    set geometry [swadt::leaf::draw [dict merge [dict create type $type length $length width $width] $cuts]]
+    set geometry [swadt::leaf::draw [dict merge \
+        [dict create type $type length $length width $width stripes $stripes] $cuts]]
     select top cell
     set bbox [box values]
     save [file join $folder $name]
@@ -90,14 +92,35 @@ proc swadt::tile::place_row {name geometry count x y} {
     return [list $x [expr {$x + $count * $pitch}]]
 }
 
+# Place a one-stripe leaf with its origin at x. At the left end of an array
+# it is mirrored, so that its source abuts the next leaf and its drain ends
+# the array.
+proc swadt::tile::place_end {name geometry side x y} {
+    lassign [dict get $geometry bbox] llx lly urx
+    if {$side eq "left"} {
+        set left [expr {$x + [dict get $geometry pitch] - $urx}]
+        box values ${left}um [expr {$y + $lly}]um ${left}um [expr {$y + $lly}]um
+        getcell $name h
+    } else {
+        box values [expr {$x + $llx}]um [expr {$y + $lly}]um [expr {$x + $llx}]um [expr {$y + $lly}]um
+        getcell $name
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Leaf arrays
 # ----------------------------------------------------------------------------
 # The four switches in a row, MP1 MN1 MN2 MP2, centred on one horizontal
-# axis. Returns a dict of each switch's span, leaf geometry, vertical offset
-# and the side of its gate column, with the lowest and highest gate rows.
+# axis. Returns a dict of each switch's span, leaf geometry, vertical offset,
+# the side of its gate column and its one-stripe leaf ({side geometry}, or
+# empty), with the lowest and highest gate rows.
+#
+# A one-stripe leaf ends its array on the side away from the switches of
+# the other type (the outer end of a PMOS, the inner end of an NMOS), so
+# that no drain end faces a switch of the other type, and the bridge stays
+# mirrored.
 
-proc swadt::tile::arrays {pleaf nleaf pcount ncount} {
+proc swadt::tile::arrays {pleaf nleaf pcount ncount {pend {}} {nend {}}} {
     variable plan
     set gap [dict get $plan array_gap]
     set height [expr {max([dict get $pleaf width], [dict get $nleaf width])}]
@@ -106,11 +129,27 @@ proc swadt::tile::arrays {pleaf nleaf pcount ncount} {
 
     set arrays [dict create]
     set x 0.0
-    foreach {switch name leaf count y side} [list \
-            MP1 pfinger $pleaf $pcount $py left  MN1 nfinger $nleaf $ncount $ny left \
-            MN2 nfinger $nleaf $ncount $ny right MP2 pfinger $pleaf $pcount $py right] {
+    foreach {switch name leaf count y side end_name end_leaf end_side} [list \
+            MP1 pfinger $pleaf $pcount $py left  pfinger_end $pend left \
+            MN1 nfinger $nleaf $ncount $ny left  nfinger_end $nend right \
+            MN2 nfinger $nleaf $ncount $ny right nfinger_end $nend left \
+            MP2 pfinger $pleaf $pcount $py right pfinger_end $pend right] {
+        set start $x
+        set end {}
+        if {$end_leaf ne ""} {
+            set end [list $end_side $end_leaf]
+        }
+        if {[lindex $end 0] eq "left"} {
+            place_end $end_name $end_leaf left $x $y
+            set x [expr {$x + [dict get $end_leaf pitch]}]
+        }
         set span [place_row $name $leaf $count $x $y]
-        dict set arrays $switch [dict create span $span leaf $leaf y $y side $side]
+        if {[lindex $end 0] eq "right"} {
+            place_end $end_name $end_leaf right [lindex $span 1] $y
+            lset span 1 [expr {[lindex $span 1] + [dict get $end_leaf pitch]}]
+        }
+        lset span 0 $start
+        dict set arrays $switch [dict create span $span leaf $leaf y $y side $side end $end]
         set x [expr {[lindex $span 1] + $gap}]
     }
     dict set arrays bottom [expr {min($py, $ny)}]
@@ -182,10 +221,18 @@ proc swadt::tile::gate_columns {arrays} {
 # Straps of one switch
 # ----------------------------------------------------------------------------
 # The metal1 straps of a switch's source stripes (the half stripes at both
-# ends included) and of its drain stripes, each as {x1 x2}.
+# ends included) and of its drain stripes, each as {x1 x2}. A one-stripe
+# leaf, end {side geometry}, turns the half source at its side into a whole
+# one and adds its drain at the end.
 
-proc swadt::tile::straps {span leaf} {
+proc swadt::tile::straps {span leaf {end {}}} {
     lassign $span left right
+    lassign $end end_side end_leaf
+    if {$end_side eq "left"} {
+        set left [expr {$left + [dict get $end_leaf pitch]}]
+    } elseif {$end_side eq "right"} {
+        set right [expr {$right - [dict get $end_leaf pitch]}]
+    }
     set pitch [dict get $leaf pitch]
     set edge [dict get $leaf source_end]
     set sources [list [list $left [expr {$left + $edge}]]]
@@ -198,6 +245,16 @@ proc swadt::tile::straps {span leaf} {
         }
     }
     lappend sources [list [expr {$right - $edge}] $right]
+
+    if {$end_side eq "left"} {
+        lset sources 0 [list [expr {$left - [dict get $end_leaf source_end]}] [expr {$left + $edge}]]
+        set drains [linsert $drains 0 [list [expr {$left - [dict get $end_leaf drain_right]}] \
+            [expr {$left - [dict get $end_leaf drain_left]}]]]
+    } elseif {$end_side eq "right"} {
+        lset sources end [list [expr {$right - $edge}] [expr {$right + [dict get $end_leaf source_end]}]]
+        lappend drains [list [expr {$right + [dict get $end_leaf drain_left]}] \
+            [expr {$right + [dict get $end_leaf drain_right]}]]
+    }
     list $sources $drains
 }
 
@@ -242,7 +299,7 @@ proc swadt::tile::metal_rows {arrays} {
 
     foreach switch [switches] {
         dict with arrays $switch {}
-        lassign [straps $span $leaf] sources($switch) drains($switch)
+        lassign [straps $span $leaf $end] sources($switch) drains($switch)
     }
     set mp1 [dict get $arrays MP1 span]
     set mn1 [dict get $arrays MN1 span]
@@ -293,12 +350,16 @@ proc swadt::tile::metal_columns {arrays rowset} {
     if {[lindex $vss 1] - [lindex $vss 0] < $column_reach} {
         error "bridge: the VSS column between the NMOS switches is narrower than $column_reach um"
     }
+    # A supply column is at least column_reach wide as well, and grows
+    # outwards past the end of a PMOS switch of few leaves.
+    set vddp1_end [expr {[dict get $centre MP1] - $half}]
+    set vddp2_start [expr {[dict get $centre MP2] + $half}]
     set column_x [dict create \
-        VDDP1 [list [lindex [dict get $arrays MP1 span] 0] [expr {[dict get $centre MP1] - $half}]] \
+        VDDP1 [list [expr {min([lindex [dict get $arrays MP1 span] 0], $vddp1_end - $column_reach)}] $vddp1_end] \
         TX1   [list [expr {[dict get $centre MP1] + $half}] $tx1_end] \
         VSS   $vss \
         TX2   [list $tx2_start [expr {[dict get $centre MP2] - $half}]] \
-        VDDP2 [list [expr {[dict get $centre MP2] + $half}] [lindex [dict get $arrays MP2 span] 1]]]
+        VDDP2 [list $vddp2_start [expr {max([lindex [dict get $arrays MP2 span] 1], $vddp2_start + $column_reach)}]]]
     set low [expr {[dict get $arrays lowest] - $band - $pad}]
     set high [expr {[dict get $arrays highest] + $band + $pad}]
     dict for {net span} $column_x {
@@ -318,9 +379,10 @@ proc swadt::tile::metal_columns {arrays rowset} {
                 set y [expr {$kind eq "source" ? $s1 : $d1}]
                 set left [expr {max($x1, [lindex [dict get $arrays $first span] 0] - $row_over)}]
                 set right [expr {min($x2, [lindex [dict get $arrays $last span] 1] + $row_over)}]
-                if {$right > $left} {
-                    rect via6 $left $y $right [expr {$y + $row_width}]
+                if {$right - $left < $column_reach} {
+                    error "bridge: the $net column meets the $kind rows of $first over less than $column_reach um"
                 }
+                rect via6 $left $y $right [expr {$y + $row_width}]
             }
         }
     }
@@ -397,7 +459,7 @@ proc swadt::tile::bridge_ports {arrays columns top_columns} {
 proc swadt::tile::bridge {} {
     set folder [dict get $::tile out]
     file mkdir $folder
-    foreach name {pfinger nfinger bridge} {
+    foreach name {pfinger nfinger pfinger_end nfinger_end bridge} {
         file delete -force [file join $folder $name.mag]
     }
     addpath $folder
@@ -411,9 +473,18 @@ proc swadt::tile::bridge {} {
     set ncuts [strap_cuts $rowset [expr {($height - $nwidth) / 2.0}] $nwidth]
     set pleaf [leaf pfinger p [dict get $::tile pmos_length] $pwidth $folder $pcuts]
     set nleaf [leaf nfinger n [dict get $::tile nmos_length] $nwidth $folder $ncuts]
+    set pend {}
+    set nend {}
+    if {[dict exists $::tile pmos_end] && [dict get $::tile pmos_end]} {
+        set pend [leaf pfinger_end p [dict get $::tile pmos_length] $pwidth $folder $pcuts 1]
+    }
+    if {[dict exists $::tile nmos_end] && [dict get $::tile nmos_end]} {
+        set nend [leaf nfinger_end n [dict get $::tile nmos_length] $nwidth $folder $ncuts 1]
+    }
 
     load bridge -silent
-    set arrays  [arrays $pleaf $nleaf [dict get $::tile pmos_leaves] [dict get $::tile nmos_leaves]]
+    set arrays  [arrays $pleaf $nleaf [dict get $::tile pmos_leaves] [dict get $::tile nmos_leaves] \
+        $pend $nend]
     gate_rows $arrays
     set columns [gate_columns $arrays]
     set rowset  [metal_rows $arrays]

@@ -1,5 +1,5 @@
 # ============================================================================
-# finger.tcl   power finger pair with butted ties, Magic Tcl
+# finger.tcl   power finger leaves with butted ties, Magic Tcl
 # ============================================================================
 
 namespace eval swadt::leaf {}
@@ -24,6 +24,7 @@ set swadt::leaf::rules {
     pad_over       0.10
     well_margin    0.70
     source_cuts    {}
+    stripes        2
 }
 
 proc swadt::leaf::paint_box {layer x1 y1 x2 y2} {
@@ -63,11 +64,18 @@ proc swadt::leaf::strap {x1 x2 y1 y2 gaps cut} {
 # within a stripe width of a tie and no tie cuts a gate. The stripes are
 # painted in the kit's sg13_hv device types instead of being placed from its
 # generator, because the generator draws no tie inside a source stripe.
+#
+# With stripes 1 the leaf stops after the drain: half source, gate, drain.
+# It ends an array of an odd stripe count, and its drain is contacted and
+# strapped as the shared drain is.
 
 proc swadt::leaf::draw {parameters} {
     variable rules
     set p [dict merge $rules $parameters]
     dict with p {}
+    if {$stripes ni {1 2}} {
+        error "leaf: $stripes stripes; a leaf holds 1 or 2"
+    }
 
     if {$type eq "n"} {
         set diff hvndiff; set diffc hvndc; set fet hvnfet
@@ -83,7 +91,7 @@ proc swadt::leaf::draw {parameters} {
     set drain [expr {$gate1 + $length}]
     set gate2 [expr {$drain + $drain_width}]
     set far   [expr {$gate2 + $length}]
-    set pitch [expr {$far + $source_half}]
+    set pitch [expr {$stripes == 2 ? $far + $source_half : $gate2}]
     set top   $width
 
     # contact rows, one cut every cut_pitch, and the strap cuts between them
@@ -94,24 +102,34 @@ proc swadt::leaf::draw {parameters} {
     # Active, gates and ties. The tie is cut where its strap is, with source
     # diffusion across the gap, because a whole tie joins every piece of the
     # strap into one net again.
-    paint_box $diff  0 0 $tie_half $top
-    paint_box $diff  [expr {$pitch - $tie_half}] 0 $pitch $top
+    set tie_lefts [list 0]
+    if {$stripes == 2} {
+        lappend tie_lefts [expr {$pitch - $tie_half}]
+    }
+    foreach x $tie_lefts {
+        paint_box $diff $x 0 [expr {$x + $tie_half}] $top
+    }
     set low 0
     foreach y [concat [lsort -real $source_gaps] $top] {
         set high [expr {$y < $top ? $y - $tie_gap / 2.0 : $top}]
-        paint_box $tie 0 $low $tie_half $high
-        paint_box $tie [expr {$pitch - $tie_half}] $low $pitch $high
+        foreach x $tie_lefts {
+            paint_box $tie $x $low [expr {$x + $tie_half}] $high
+        }
         set low [expr {$y + $tie_gap / 2.0}]
     }
     paint_box $diff  $tie_half 0 $gate1 $top
     paint_box $fet   $gate1 0 $drain $top
     paint_box $diff  $drain 0 $gate2 $top
-    paint_box $fet   $gate2 0 $far $top
-    paint_box $diff  $far 0 [expr {$pitch - $tie_half}] $top
+    set gates [list $gate1]
+    if {$stripes == 2} {
+        paint_box $fet   $gate2 0 $far $top
+        paint_box $diff  $far 0 [expr {$pitch - $tie_half}] $top
+        lappend gates $gate2
+    }
 
     # gate ends, contacted at both ends
     set cap_end [expr {$cap_to_cut + $cut + 0.07}]
-    foreach gate [list $gate1 $gate2] {
+    foreach gate $gates {
         set right [expr {$gate + $length}]
         paint_box poly $gate -$cap_end $right 0
         paint_box poly $gate $top $right [expr {$top + $cap_end}]
@@ -130,13 +148,17 @@ proc swadt::leaf::draw {parameters} {
     # a switch, and fewer cuts keep the extracted netlist small enough to
     # simulate.
     set tie_cut [expr {$tie_half - $cut_active - $cut}]
-    foreach {contact x} [list \
-            $tiec  $tie_cut \
+    set columns [list \
+        $tiec  $tie_cut \
+        $diffc [expr {$gate1 - $cut_gate - $cut}] \
+        $diffc [expr {$drain + $cut_gate}] \
+        $diffc [expr {$gate2 - $cut_gate - $cut}]]
+    if {$stripes == 2} {
+        lappend columns \
             $tiec  [expr {$pitch - $tie_half + $cut_active}] \
-            $diffc [expr {$gate1 - $cut_gate - $cut}] \
-            $diffc [expr {$far + $cut_gate}] \
-            $diffc [expr {$drain + $cut_gate}] \
-            $diffc [expr {$gate2 - $cut_gate - $cut}]] {
+            $diffc [expr {$far + $cut_gate}]
+    }
+    foreach {contact x} $columns {
         for {set index 0} {$index < $count} {incr index} {
             set y [expr {$first + $index * $cut_pitch}]
             paint_box $contact $x $y [expr {$x + $cut}] [expr {$y + $cut}]
@@ -152,7 +174,9 @@ proc swadt::leaf::draw {parameters} {
     set s1 [expr {$cut_active - 0.05}]
     set s2 [expr {$top - $s1}]
     strap 0 $source_end $s1 $s2 $source_gaps $strap_cut
-    strap [expr {$pitch - $source_end}] $pitch $s1 $s2 $source_gaps $strap_cut
+    if {$stripes == 2} {
+        strap [expr {$pitch - $source_end}] $pitch $s1 $s2 $source_gaps $strap_cut
+    }
     paint_box metal1 [lindex $drain_strap 0] $s1 [lindex $drain_strap 1] $s2
 
     # pads of the top metal rows reach past the drain strap over the gates
@@ -162,7 +186,7 @@ proc swadt::leaf::draw {parameters} {
         error "leaf: drain pad is [expr {$drain_left - $source_end}] um from the source strap"
     }
 
-    # n-well of the pmos pair
+    # n-well of the pmos leaf
     if {$type eq "p"} {
         paint_box nwell -$well_margin -$well_margin \
             [expr {$pitch + $well_margin}] [expr {$top + $well_margin}]
