@@ -379,7 +379,8 @@ proc swadt::tile::metal_columns {arrays rowset} {
                 set y [expr {$kind eq "source" ? $s1 : $d1}]
                 set left [expr {max($x1, [lindex [dict get $arrays $first span] 0] - $row_over)}]
                 set right [expr {min($x2, [lindex [dict get $arrays $last span] 1] + $row_over)}]
-                if {$right - $left < $column_reach} {
+                # a column cut to exactly column_reach may come out a rounding short
+                if {$right - $left < $column_reach - 0.001} {
                     error "bridge: the $net column meets the $kind rows of $first over less than $column_reach um"
                 }
                 rect via6 $left $y $right [expr {$y + $row_width}]
