@@ -20,11 +20,14 @@ proc swadt::faults::point {sizing key corner vdd k} {
 # Bridge efficiency from conduction alone, Re(Z_EQ) against both switches in
 # series. It leaves out gate drive, controller and switching loss, so it
 # reads a few points above the bench, for the clean and the faulted bridge
-# alike. The halved count is rounded up to the even count that two-stripe
-# leaves tile.
+# alike. The fault keeps exactly half of the sized fingers, the lower half
+# of an odd count, and the tiler closes an odd count with a one-stripe leaf.
 
 proc swadt::faults::halved {fingers} {
-    expr {2 * int(ceil($fingers / 4.0))}
+    if {![string is integer -strict $fingers] || $fingers < 2} {
+        error "faults: a PMOS of $fingers fingers cannot be halved"
+    }
+    expr {$fingers / 2}
 }
 
 proc swadt::faults::efficiency {zeq_re r_sw} {
@@ -47,6 +50,56 @@ proc swadt::faults::pmos_halved {sizing table corner vdd k} {
         figure efficiency_pct limit "at least 80" \
         clean [efficiency $re $clean] faulted [efficiency $re $half] \
         r_clean $clean r_faulted $half pmos_um $kept
+}
+
+# The same fault on the drain at turn-on. The loop puts NT2's rise a sense
+# delay t_cp after the drain has swung, and the tank current reverses t_late
+# after the transition starts, so the lock point keeps t_late - t_swing - t_cp
+# before the drain rings back. Half the PMOS raises the switch resistance,
+# which takes phase from the primary current and brings t_late forward, and
+# takes charge off the drains, which shortens t_swing. The model ranks the
+# points by that slack; it gives no drain voltage, and at the tightest points
+# of the clean design it reads a little below zero where the bench still
+# turns on soft.
+
+proc swadt::faults::lock_slack {omega total vdd charge logic corner pmos_um nmos_um} {
+    lassign [swadt::sizing::window $omega $total $vdd $charge $corner $pmos_um $nmos_um] - swing late
+    expr {$late - $swing - [dict get [swadt::loop::entry $logic $corner $vdd] t_cp]}
+}
+
+proc swadt::faults::slack {sizing table charge logic corner vdd k pmos_um} {
+    set spec  [dict get $sizing spec]
+    set nmos  [dict get $sizing nmos_um]
+    set tank  [swadt::link::tank $spec [dict get $sizing x_d] [dict get $sizing rrect_nom]]
+    set r_sw  [swadt::sizing::switch_resistance $table $corner $vdd $pmos_um $nmos]
+    set total [swadt::link::cadd [swadt::link::zeq $tank $k] [list $r_sw 0.0]]
+    lock_slack [dict get $tank omega] $total $vdd $charge $logic $corner $pmos_um $nmos
+}
+
+# The entry of least faulted figure, the first of equals.
+proc swadt::faults::least {entries} {
+    if {![llength $entries]} {
+        error "faults: no point to aim at"
+    }
+    set best {}
+    foreach entry $entries {
+        if {$best eq "" || [dict get $entry faulted] < [dict get $best faulted]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+proc swadt::faults::pmos_halved_zvs {sizing table charge logic corner vdd k} {
+    set pmos  [dict get $sizing pmos_um]
+    set count [dict get $sizing pmos_fingers]
+    set kept  [expr {$pmos * [halved $count] / double($count)}]
+    set row   [expr {$vdd == [dict get $sizing spec vdd_min] ? "zvs_2v5" : "zvs"}]
+    dict create fault pmos_halved row $row corner $corner vdd $vdd k $k \
+        figure slack_ns limit "least slack of the zvs_2v5 points" \
+        clean   [expr {1e9 * [slack $sizing $table $charge $logic $corner $vdd $k $pmos]}] \
+        faulted [expr {1e9 * [slack $sizing $table $charge $logic $corner $vdd $k $kept]}] \
+        pmos_um $kept
 }
 
 # ----------------------------------------------------------------------------
@@ -132,18 +185,28 @@ proc swadt::faults::unswung {deadtime swing} {
 # ----------------------------------------------------------------------------
 # All three at their points
 # ----------------------------------------------------------------------------
-# PMOS halved at the efficiency's worst point, ss_hot, vdd_min and k_min.
-# The lock flip-flop at the zvs_reset point where the fault delays lock the
-# most past the start bench's window, and the dropped stage at the zvs_2v5
-# point where the drain is left highest.
+# PMOS halved at the efficiency's worst point, ss_hot, vdd_min and k_min,
+# and at the zvs_2v5 point of least slack. The lock flip-flop at the
+# zvs_reset point where the fault delays lock the most past the start
+# bench's window, and the dropped stage at the zvs_2v5 point where the drain
+# is left highest.
 
-proc swadt::faults::predict {sizing table vcdl logic pump} {
+proc swadt::faults::predict {sizing table charge vcdl logic pump} {
     set spec [dict get $sizing spec]
+    set couplings [list [dict get $spec k_min] [dict get $spec k_nom] [dict get $spec k_max]]
     set result [list [pmos_halved $sizing $table ss_hot [dict get $spec vdd_min] [dict get $spec k_min]]]
+
+    set entries {}
+    foreach corner $::swadt::chartable::corners {
+        foreach k $couplings {
+            lappend entries [pmos_halved_zvs $sizing $table $charge $logic $corner [dict get $spec vdd_min] $k]
+        }
+    }
+    lappend result [least $entries]
 
     set best {}
     foreach corner $::swadt::chartable::corners {
-        foreach k [list [dict get $spec k_min] [dict get $spec k_nom] [dict get $spec k_max]] {
+        foreach k $couplings {
             set entry [lock_flipflop $sizing $vcdl $logic $pump $corner [dict get $spec vdd_max] $k]
             if {[dict get $entry clean] eq "never"} {
                 continue
@@ -162,7 +225,7 @@ proc swadt::faults::predict {sizing table vcdl logic pump} {
 
     set best {}
     foreach corner $::swadt::chartable::corners {
-        foreach k [list [dict get $spec k_min] [dict get $spec k_nom] [dict get $spec k_max]] {
+        foreach k $couplings {
             set entry [stage_dropped $sizing $logic $corner [dict get $spec vdd_min] $k]
             if {$best eq "" || [dict get $entry faulted] > [dict get $best faulted]} {
                 set best $entry

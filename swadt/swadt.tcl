@@ -250,7 +250,7 @@ proc swadt::size {spec_file table_file charge_file loop_files leaves out_root} {
     set sizing [swadt::sizing::run $spec $table $charge $leaves]
     set sizing [dict merge $sizing \
         [swadt::loop::run $spec [dict get $sizing presets] $vcdl $logic $pump $gpd]]
-    dict set sizing fault_predict [swadt::faults::predict $sizing $table $vcdl $logic $pump]
+    dict set sizing fault_predict [swadt::faults::predict $sizing $table $charge $vcdl $logic $pump]
     set report [swadt::report::text $sizing $spec_file $table]
 
     set name    [file rootname [file tail $spec_file]]
