@@ -576,24 +576,23 @@ proc swadt::tile::channel {nets risers y} {
 # supply stands apart from its neighbours on VDDC by supply_gap, and the VSS
 # rail is cut there too: the gate buffers return the NMOS gate charge
 # through their own ground run, which would otherwise lift the
-# controller's ground by a few hundred mV at each gate edge. Each loop filter is an array of cf_unit under the row,
-# its top plate rising in metal4 to its track and its bottom plate joined
-# to the VSS rail in metal1. Nets that leave the controller run on past the
-# row's right end, each to a metal4 riser up to the channel's top edge.
-# Returns the places that the assembly needs, in the cell's coordinates.
+# controller's ground by a few hundred mV at each gate edge. Each loop
+# filter is a line of cf_unit under the row (filter_line). Nets that leave
+# the controller run on past the row's right end, each to a metal4 riser up
+# to the channel's top edge. Returns the places that the assembly needs, in
+# the cell's coordinates.
 
 set swadt::tile::ctrl_plan {
     supply_gap   3.0
     exit_first   3.0
     exit_pitch   2.5
     exit_width   0.6
-    cf_columns   4
-    cf_gap       2.0
     rails        {VDDC VSS VDRV}
 }
 
 proc swadt::tile::controller {name instances cells exits} {
     variable ctrl_plan
+    variable filter_plan
     dict with ctrl_plan {}
     set height [dict get $swadt::row::rules height]
     set rail [dict get $swadt::row::rules rail]
@@ -650,44 +649,173 @@ proc swadt::tile::controller {name instances cells exits} {
         incr index
     }
 
-    # loop filters under the row, each under its own net's pins
+    # loop filters under the row, one line each
+    set lines [filter_places $filters $row $placed $cells $nets]
     set arrays [dict create]
-    dict for {net units} $filters {
-        set unit [lindex [dict get $cells cf_unit pins PLUS] 0]
-        set unit_y [dict get $cells cf_unit pin_y PLUS]
-        set minus_y [dict get $cells cf_unit pin_y MINUS]
-        set width [dict get $cells cf_unit width]
-        set tall [dict get $cells cf_unit height]
-        set rows [expr {int(ceil([llength $units] / double($cf_columns)))}]
-        set places [lsort -real [dict get $nets $net]]
-        set x0 [expr {[lindex $places 0] + 2.0 - $unit}]
-        set y0 [expr {-$cf_gap - $rows * $tall}]
-        set index 0
-        foreach instance $units {
-            set column [expr {$index % $cf_columns}]
-            set line [expr {$rows - 1 - $index / $cf_columns}]
-            put $cells cf_unit [expr {$x0 + $column * $width}] [expr {$y0 + $line * $tall}]
-            incr index
-        }
-        # top plate from the top row's first unit, bottom plate from its second;
-        # the rows fill from the top down, so that the top row is full
-        set top_row [expr {$y0 + ($rows - 1) * $tall}]
-        set riser [expr {$x0 + $unit}]
+    dict for {net line} $lines {
+        lassign $line x0 top riser drop
+        set end [filter_line $cells [llength [dict get $filters $net]] $x0 $top $riser $drop]
         dict lappend nets $net $riser
-        dict lappend risers $net [list $riser [expr {$top_row + $unit_y}] 0.3]
-        set minus [expr {$x0 + $width + $unit}]
-        set my [expr {$top_row + $minus_y}]
-        stack_down $minus $my 3
-        rect metal1 [expr {$minus - 0.15}] $my [expr {$minus + 0.15}] $rail
-        dict set arrays $net [list $x0 $y0]
+        dict lappend risers $net [list $riser $end [dict get $filter_plan riser_width]]
+        dict set arrays $net [list $x0 $top]
     }
 
     set result [channel $nets $risers $height]
     lassign $result tracks top
+    dict for {net line} $lines {
+        filter_landing [dict get $tracks $net] [lindex $line 2]
+    }
     select top cell
     save [file join $folder $name]
     dict create right $right top $top tracks $tracks exits $exit_x supplies $supplies \
         placed $placed arrays $arrays split $split
+}
+
+# ----------------------------------------------------------------------------
+# Loop filter lines
+# ----------------------------------------------------------------------------
+# Each filter is one line of units under the row. Above the units, a bottom
+# margin of Metal5 carries the bottom plate and a top margin the TopMetal1
+# of the top plate. The bottom plate drops to a Metal4 strap under the line
+# through a Via4 array at the line's last unit, and the strap drops to
+# metal1 beside the VCDL that the filter controls, where a metal1 strap
+# joins the VSS rail. The top plate drops through a TopVia1 array onto a
+# Metal5 island in the top margin, from which the riser rises to the track.
+#
+# Magic's resistance extraction merges the device terminals of a tile only
+# where they line up across the direction in which it computes the tile's
+# current. The units of a line share the assembly's x after the turn, so the
+# bottom plates extract as one node as long as a contact spans the last unit,
+# which is the unit that comes first in the assembly's y. That is why the
+# Via4 array sits there and not beside the VCDL. The TopMetal1 sheet has no
+# such case, so each unit's top plate extracts as a node of its own, about
+# 12 mOhm from the next.
+
+set swadt::tile::filter_plan {
+    gap          2.0
+    line_gap     2.0
+    top_tap      5.0
+    bottom_tap   3.0
+    island       3.0
+    top_via      2.6
+    riser_width  2.0
+    riser_offset 2.0
+    drop_offset  4.0
+    drop_via     2.2
+    drop_pad     2.6
+    strap        3.0
+    clear        1.5
+}
+
+# x0, top edge, riser and drop of each filter's line, the filter of the
+# rightmost VCDL nearest the row. A line starts clear of the risers and
+# drops of the lines farther down, which pass left of it.
+proc swadt::tile::filter_places {filters row placed cells nets} {
+    variable filter_plan
+    dict with filter_plan {}
+    set pitch [dict get $cells cf_unit width]
+    set tall [dict get $cells cf_unit height]
+    set step [expr {$top_tap + $bottom_tap + $tall + $line_gap}]
+    set row_end [tcl::mathfunc::max {*}[lmap place $placed {
+        expr {[lindex $place 2] + [dict get $cells [lindex $place 1] width]}
+    }]]
+
+    # the VCDL that each filter controls
+    set order {}
+    dict for {net units} $filters {
+        set vcdl ""
+        foreach instance $row place $placed {
+            lassign $instance inst leaf pins
+            if {$leaf eq "vcdl" && [dict exists $pins vctrl] && [dict get $pins vctrl] eq $net} {
+                set vcdl [expr {[lindex $place 2] + [dict get $cells vcdl pins vctrl]}]
+            }
+        }
+        if {$vcdl eq ""} {
+            error "controller: no vcdl leaf on the loop filter's net $net"
+        }
+        set riser [expr {[tcl::mathfunc::min {*}[dict get $nets $net]] + $riser_offset}]
+        lappend order [list $net [expr {$vcdl - $drop_offset}] $riser]
+    }
+
+    set lines [dict create]
+    set floor 0.0
+    set line [expr {[llength $order] - 1}]
+    foreach entry [lsort -real -index 1 $order] {
+        lassign $entry net drop riser
+        set length [expr {[llength [dict get $filters $net]] * $pitch}]
+        set reach [expr {max($island, $drop_pad, $strap) / 2.0 + $clear}]
+        set low [expr {min($riser, $drop) - $reach}]
+        set high [expr {max($riser, $drop) + $reach}]
+        set x0 [expr {max($floor, $high - $length)}]
+        if {$x0 > $low || $x0 + $length < $high || $x0 + $length > $row_end} {
+            error "controller: the line of [llength [dict get $filters $net]] units of $net does not\
+                fit between x $floor and the row's end, with its riser at $riser and drop at $drop"
+        }
+        dict set lines $net [list $x0 [expr {-$gap - $line * $step}] $riser $drop]
+        set floor $high
+        incr line -1
+    }
+    return $lines
+}
+
+# One line of count units from x0 under the top edge top. Returns the y of
+# the island that the riser comes down to.
+proc swadt::tile::filter_line {cells count x0 top riser drop} {
+    variable filter_plan
+    dict with filter_plan {}
+    set rail [dict get $swadt::row::rules rail]
+    set pitch [dict get $cells cf_unit width]
+    set tall [dict get $cells cf_unit height]
+    set x1 [expr {$x0 + $count * $pitch}]
+    set margin [expr {$top - $top_tap}]
+    set low [expr {$margin - $bottom_tap - $tall}]
+    for {set index 0} {$index < $count} {incr index} {
+        put $cells cf_unit [expr {$x0 + $index * $pitch}] $low
+    }
+
+    # margins and the Metal4 strap
+    rect metal6 $x0 $low $x1 $top
+    rect metal5 $x0 $low $x1 $margin
+    rect metal4 $x0 $low $x1 $margin
+
+    # bottom plate to the strap at the last unit, the strap to the rail
+    set middle [expr {$margin - $bottom_tap / 2.0}]
+    set last [expr {$x1 - $pitch / 2.0}]
+    set half [expr {$drop_via / 2.0}]
+    rect via4 [expr {$last - $half}] [expr {$middle - $half}] [expr {$last + $half}] [expr {$middle + $half}]
+    for {set level 1} {$level < 4} {incr level} {
+        rect via$level [expr {$drop - $half}] [expr {$middle - $half}] [expr {$drop + $half}] \
+            [expr {$middle + $half}]
+        set pad [expr {$drop_pad / 2.0}]
+        foreach metal [list $level [expr {$level + 1}]] {
+            rect metal$metal [expr {$drop - $pad}] [expr {$middle - $pad}] [expr {$drop + $pad}] \
+                [expr {$middle + $pad}]
+        }
+    }
+    rect metal1 [expr {$drop - $strap / 2.0}] $middle [expr {$drop + $strap / 2.0}] $rail
+
+    # top plate to the island
+    set y [expr {$top - $top_tap / 2.0}]
+    set half [expr {$island / 2.0}]
+    rect metal5 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
+    rect metal4 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
+    set half [expr {$top_via / 2.0}]
+    rect via4 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
+    rect via5 [expr {$riser - $half}] [expr {$y - $half}] [expr {$riser + $half}] [expr {$y + $half}]
+    return $y
+}
+
+# The riser lands on its track through a row of Via3 cuts under a metal4
+# strap that runs along the track to its left end, where the port is.
+proc swadt::tile::filter_landing {track riser} {
+    variable channel_plan
+    variable filter_plan
+    lassign $track y left
+    set width [dict get $channel_plan track_width]
+    set right [expr {$riser + [dict get $filter_plan riser_width] / 2.0}]
+    set middle [expr {$y + $width / 2.0}]
+    rect metal4 [expr {$left - $width / 2.0}] $y $right [expr {$y + $width}]
+    rect via3 [expr {$left - 0.1}] [expr {$middle - 0.1}] [expr {$right - 0.1}] [expr {$middle + 0.1}]
 }
 
 # Vias from metal level high down to metal level low at (x, y), a pad on

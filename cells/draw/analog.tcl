@@ -561,9 +561,9 @@ proc swadt::row::pump {{name pump} {parameters {}}} {
 # Loop filter unit
 # ----------------------------------------------------------------------------
 # The Metal5 bottom plate and a TopMetal1 sheet both cover the whole unit,
-# so abutted units share both plates. Left of the MIM, the top plate drops
-# through a TopVia1 onto a Metal5 island in a hole of the bottom plate, and
-# both plates reach metal3 pins.
+# so abutted units share both plates. The unit has no pins: the tiler joins
+# each line of units to VSS and to its VCTRL net from plate margins that
+# run along the line.
 
 proc swadt::row::cf_unit {{name cf_unit} {parameters {}}} {
     variable analog
@@ -572,36 +572,13 @@ proc swadt::row::cf_unit {{name cf_unit} {parameters {}}} {
     dict with p {}
 
     load $name -silent
-    set rim 0.30
-    set hole [expr {$island + 2 * $island_space}]
-    set mim_x [expr {$rim + $hole + $mim_margin}]
-    set width [expr {$mim_x + $side + $mim_margin}]
-    set height [expr {$side + 2 * $mim_margin}]
-
-    # plates
+    set width [expr {$side + 2 * $mim_margin}]
+    set height $width
     box_paint metal5 0 0 $width $height
     box_paint metal6 0 0 $width $height
-    mim $mim_x $mim_margin $side
-
-    # top plate: island in a hole of the bottom plate
-    set x [expr {$rim + $hole / 2.0}]
-    set plus_y [expr {$height / 2.0 - 0.6}]
-    set hole_y1 [expr {$plus_y - $island / 2.0 - $island_space}]
-    set hole_y2 [expr {$plus_y + 0.2 + $island_space + $top_via + 0.09 + $island_space}]
-    box values ${rim}um ${hole_y1}um [expr {$rim + $hole}]um ${hole_y2}um
-    erase metal5
-    top_island $x $plus_y
-    stack $x $plus_y 3 4
-
-    # bottom plate
-    set minus_y [expr {$hole_y1 - 1.5}]
-    stack $x $minus_y 3 5
-
-    port_at PLUS metal3 $x $plus_y
-    port_at MINUS metal3 $x $minus_y
+    mim $mim_margin $mim_margin $side
     select top cell
-    return [dict create width $width height $height \
-        pins [list PLUS $x MINUS $x] pin_y [list PLUS $plus_y MINUS $minus_y]]
+    return [dict create width $width height $height pins {}]
 }
 
 # ----------------------------------------------------------------------------
