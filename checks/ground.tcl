@@ -11,12 +11,15 @@ namespace eval swadt::ground {
 # ----------------------------------------------------------------------------
 # Extracted netlist
 # ----------------------------------------------------------------------------
-# Returns a dict of devices {name {nodes model width}} and wiring resistors
-# {a b ohms}. A piece of net NET is NET itself or NET__anything.
+# Returns a dict of devices {name {nodes model width}}, wiring resistors
+# {a b ohms}, the ports of the cell and every node that a device of any
+# kind touches. A piece of net NET is NET itself or NET__anything.
 
 proc swadt::ground::read_netlist {path} {
     set devices [dict create]
     set wires {}
+    set ports {}
+    set terminals [dict create]
     set number 0
     set inside 0
     foreach line [split [text $path "extracted netlist"] \n] {
@@ -27,9 +30,19 @@ proc swadt::ground::read_netlist {path} {
         }
         set words [regexp -all -inline {\S+} $line]
         switch -glob -- [string tolower [lindex $words 0]] {
-            .subckt { set inside 1 }
+            .subckt {
+                set inside 1
+                if {![llength $ports]} {
+                    set ports [lrange $words 2 end]
+                }
+            }
             .ends   { set inside 0 }
             x* {
+                set last [lsearch -glob $words *=*]
+                set last [expr {$last < 0 ? [llength $words] - 2 : $last - 2}]
+                foreach node [lrange $words 1 $last] {
+                    dict set terminals $node 1
+                }
                 set model [lindex $words 5]
                 if {![regexp {^sg13_hv_[np]mos$} $model]} {
                     continue
@@ -51,7 +64,7 @@ proc swadt::ground::read_netlist {path} {
     if {![dict size $devices] || ![llength $wires]} {
         error "$path: no MOS device or no wiring resistor"
     }
-    dict create devices $devices wires $wires
+    dict create devices $devices wires $wires ports $ports terminals [dict keys $terminals]
 }
 
 proc swadt::ground::microns {text} {
@@ -161,9 +174,10 @@ proc swadt::ground::solve {matrix rhs} {
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-# Wiring resistors and nodes of each net, and for every NMOS of the given
-# width the resistance from its terminal on NET to the pin, with the
-# largest of them.
+# Wiring resistors and nodes of each net, every port of the cell among
+# them even where it has no wiring, and for every NMOS of the given width
+# the resistance from its terminal on NET to the pin, with the largest of
+# them.
 
 proc swadt::ground::net_of {node} {
     lindex [split [string map {__ \x01} $node] \x01] 0
@@ -230,7 +244,21 @@ proc swadt::ground::measure {netlist net width} {
         }
     }
     set nodes [lsort -unique [concat {*}[lmap wire $own {lrange $wire 0 1}]]]
-    dict create counts $counts table $table nodes [llength $nodes] sources $sources ohms $ohms worst $worst
+
+    # ports without wiring, with the nodes that devices give them
+    set unwired [dict create]
+    foreach port [dict get $netlist ports] {
+        if {[dict exists $table $port]} {
+            continue
+        }
+        set pieces [lmap node [dict get $netlist terminals] {
+            if {![piece_of $node $port]} continue
+            set node
+        }]
+        dict set unwired $port [list 0 [expr {max(1, [llength $pieces])}]]
+    }
+    dict create counts $counts table $table unwired $unwired nodes [llength $nodes] sources $sources \
+        ohms $ohms worst $worst
 }
 
 proc swadt::ground::report {result net width} {
@@ -244,6 +272,13 @@ proc swadt::ground::report {result net width} {
         lappend lines [format "  %-28s %9d %6d %6.2f" $name $count $nodes [expr {double($count) / $nodes}]]
     }
     lappend lines [format "  %-28s %9d %6d %6.2f" total $total $all [expr {double($total) / $all}]]
+    if {[dict size [dict get $result unwired]]} {
+        lappend lines "ports without wiring:"
+        dict for {name pair} [dict get $result unwired] {
+            lassign $pair count nodes
+            lappend lines [format "  %-28s %9d %6d %6.2f" $name $count $nodes 0.0]
+        }
+    }
     lappend lines "resistance from each sg13_hv_nmos of $width um to the $net pin:"
     dict for {name node} [dict get $result sources] {
         lappend lines [format "  %-8s %-28s %8.2f mohm" $name $node \

@@ -76,6 +76,16 @@ test ground-1.7 {the report prints each net's ratio and the total} -body {
         [regexp -line {^  total\s+6\s+7\s+0\.86$} $text]
 } -result {1 1 1}
 
+test ground-1.9 {a port without wiring is printed after the total, which leaves it out} -body {
+    set text [swadt::ground::report [ground_case 1 2 3 0.5] VSS 400]
+    list [regexp {total\s+6\s+7\s+0\.86\nports without wiring:\n  G\s+0\s+1\s+0\.00\n} $text] \
+        [dict keys [dict get [ground_case 1 2 3 0.5] unwired]]
+} -result {1 G}
+
+test ground-1.10 {a port without wiring counts the nodes that devices give it} -body {
+    dict get [ground_case 1 2 3 0.5 {"X4 TX G__x VSS VSS sg13_hv_nmos w=2u l=2u ng=1"}] unwired
+} -result {G {0 2}}
+
 test ground-1.8 {the solver agrees with an ngspice operating point} -body {
     set case [ground_netlist 1 2 30 0.5]
     set deck [makeFile [join [list \
