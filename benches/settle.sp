@@ -23,15 +23,8 @@ SH2  VCTRL2 VLOCK2 HOLD 0 hold
 .model hold sw vt={vdd/2} vh=0 ron=100 roff=1e12
 .tran {period/steps} {cycles*period} uic
 
-* At ff_cold a run that switches hard in every cycle, as with the planted
-* fault vcdl_stage_dropped, can stop on a timestep too small at the default
-* charge tolerance (doc/budget.md section 5), so ff_cold keeps 1e-15 C here
-* as in start.
 .control
 set num_threads=1
-if $temp < 0
-  option chgtol=1e-15
-end
 alterparam ptemp = $temp
 reset
 if preset_ok = 0
