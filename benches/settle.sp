@@ -23,10 +23,17 @@ SH2  VCTRL2 VLOCK2 HOLD 0 hold
 .model hold sw vt={vdd/2} vh=0 ron=100 roff=1e12
 .tran {period/steps} {cycles*period} uic
 
+* At ff_cold a run that switches hard in every cycle, as with the planted
+* fault vcdl_stage_dropped, stops on a timestep too small at the default
+* charge tolerance (doc/budget.md section 5), so ff_cold keeps 1e-15 C as
+* start does. The option is set after the reset, which reloads the defaults.
 .control
 set num_threads=1
 alterparam ptemp = $temp
 reset
+if $temp < 0
+  option chgtol=1e-15
+end
 if preset_ok = 0
   echo "settle: no tank preset for this corner, supply and coupling"
   quit

@@ -87,13 +87,18 @@ built names the later work that covers it.
      - k = 0.05, 2.5 V, ss_hot: about 90 % clean and 85 % halved, both above
        80 %.
      - high
-     - The design is not shrunk. The fault ``pmos_halved`` (6 of the 10
-       fingers, the halved count rounded up to the pairs that the leaves
-       tile) is aimed at that point through the project row
-       ``efficiency_ss_hot``. swadt predicts 90.6 % clean and 86.7 %
-       faulted from conduction alone, so it is expected to be a miss.
-     - ``tests/faults.test`` (the prediction against a hand case); the
-       faults check of the sign-off run (section 8).
+     - The design is not shrunk. The fault ``pmos_halved`` plants exactly
+       half of the sized fingers, 5 of 10, and the tiler closes the odd
+       count with a one-stripe leaf (section 13, finding 40). It is aimed
+       at that point through the project row ``efficiency_ss_hot``, where
+       swadt predicts 90.6 % clean and 84.8 % faulted from conduction
+       alone, and a second entry with the same patch, ``pmos_halved_zvs``,
+       is aimed at the zvs_2v5 point of least lock slack through the row
+       ``zvs_2v5_ss_hot``. The planted fault reads 79.32 % and 28.3 %
+       there, so both entries are caught.
+     - ``tests/faults.test`` (the prediction against a hand case, the
+       lock slack against a hand case); the faults check of the sign-off
+       run (section 13).
    * - 6
      - A dropped VCDL stage is not shown to fail.
      - The VCDL range is shortest at ff_cold and 3.3 V.

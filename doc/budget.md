@@ -190,6 +190,36 @@ Three attempts were made to run `start` at ff_cold at the default tolerance.
 
 So the stop is a convergence failure of the whole circuit at the cold corner, which neither the ground's drawing nor the name that ngspice gives decides. Joining the controller's well or its substrate node to its pin by 0.1 ohm in the netlist text, which ran the `uic` runs of section 3, did not run it either (stops at 0.71 us and 1.52 us). `start` at ff_cold therefore keeps 1e-15 C at both supplies. At 2.5 V, k 0.05 it ran at the default tolerance by hand and in the 8-core run of 7122832, which tried it there, but it stopped at 1.89 us in the 2-core run of the same commit, whose extraction named the wiring nodes in another order (section 6). The tight tolerance costs 1.38 times the default over the first 20 cycles of `start` at tt (272.3 s against 196.8 s, each alone on one core, runs by hand of the sign-off deck on 2026-12-21).
 
+### Loop filter on one ground point
+
+Every stop seen after the controller repair named a node of the C_F array, and the fifth review took the array for the cause (design review, finding 42): its unit plates were joined by milliohm resistors, reached VCTRL1 through 47 ohm to 114 ohm, and had their bottom plates on four pieces of the VSS wiring. Since c912ed4 each half's filter is one line of units under the controller row. Its Metal5 bottom plates drop through a Via4 array at the line's last unit to a Metal4 strap, which meets the VSS rail at one place 4 um from its VCDL's control pin, and its TopMetal1 top plates drop onto a Metal5 island from which a 2 um Metal4 riser runs to the VCTRL track beside the port. `signoff extract` of both drawings gives the following (the counts do not depend on the node order).
+
+| Item | Before (59edfb0) | One line a half (c912ed4) |
+|---|---|---|
+| VCTRL1, VCTRL2 wiring resistors and nodes | 11 on 10 each | 24 on 22, 23 on 22 |
+| top-plate nodes of an array | 5, joined by 2.7 mohm to 5.6 mohm | 17, a chain of 11.7 mohm links |
+| VCTRL port to the top plates | 30.2 ohm, 30.6 ohm | 4.4 ohm to 4.6 ohm, 3.4 ohm to 3.5 ohm |
+| bottom-plate nodes of an array | 17, in 12 pieces | 1 |
+| VSS nodes that the bottom plates meet | 4 an array, through 29 resistors | 1 an array, through one of 3.71 ohm and 2.08 ohm |
+| VSS pin to the bottom plates | 54.3 ohm to 54.8 ohm | 18.6 ohm, 15.8 ohm |
+| VSS wiring resistors and nodes | 626 on 126 | 529 on 86 |
+
+The top plates do not extract as one node. Magic's resistance extraction merges the device terminals of a tile only where they line up across the direction in which it computes the tile's current, which the Metal5 line gives and the TopMetal1 sheet does not without a sheet about 211 um wider than the line.
+
+`benches/study/cold_tolerance.sh` reruns the ff_cold points of `settle` and `start` from one `signoff sim` of each with every charge tolerance option taken out, each run pinned to a core of its own, and names the extraction by a hash of its netlist (`benches/study/cold_tolerance.tab`). The same points were run by hand on two more extractions of the new drawing and on the old drawing at both tolerances (2026-12-22, five runs at once on this host). Every `settle` point ran to its end at the default tolerance on every extraction, within 0.3 point of vds_on_pct and 0.01 point of efficiency of the old drawing (for example -22.61 % against -22.38 % and 91.353 % against 91.35 % at 2.5 V, k 0.05). `start` at 2.5 V, k 0.05 and at 3.3 V, k 0.05 ran on all three extractions, but each extraction stopped at one or two of the 3.3 V points k 0.12 and k 0.3 (k 0.12 at 1.293 us and 4.129 us, k 0.3 at 0.706 us and 0.558 us), as the old drawing did at k 0.05 and k 0.3. At 1e-15 C every `start` point ran on the new drawing, locking after 21 to 31 cycles at -16.8 % to -22.9 %, at about 1.4 times the CPU time of the default (245 s against 168 s to 178 s).
+
+The node that each stop names is the first terminal of the first device line of the extracted netlist, a cap_cmim unit in both drawings, as with the ground node above. The stopped decks were run again with every node saved: in three of the four stops TX1 falls through ground to -0.36 V to -0.48 V while NT1 sits near -0.1 V, a drain swinging below ground with both NMOS off before lock, and the fourth stops at NT2's falling edge. So the stop lies in the power stage's transition during the start from reset, not in the filter. Two more drawings of the filter were tried, each extracted twice; neither ran every `start` point.
+
+| Attempt | Extraction | `start` at the default tolerance |
+|---|---|---|
+| one line a half, bottom plates one node on one VSS point (c912ed4, kept) | as in the table above | stops at 3.3 V, k 0.12 or k 0.3 on each of three extractions |
+| the same with the plates' terminals swapped, VCTRL on the Metal5 plates and VSS on TopMetal1 | one VCTRL node an array, 8 resistors on 8 and 7 nodes | stopped at 2.5 V, k 0.05 (3.399 us), 3.3 V, k 0.12 (1.145 us) and k 0.3 (0.706 us and 0.853 us); every `settle` point ran |
+| the kept line with a 2 um Metal4 strap over the whole VCTRL track, a Via3 at every pin | VCTRL pin to the pump and VCDL nodes at most 41.8 ohm against 61.9 ohm | stopped at 3.3 V, k 0.12 (3.980 us and 0.850 us) and k 0.3 (0.706 us twice) |
+
+On study netlists of the kept drawing, `start` at 3.3 V, k 0.12 ran with the VCTRL nets merged, with each array's top plates joined into one node, and with every net merged, and stopped with VSS or the controller's inner nets merged; at k 0.3 only the netlist with every net merged ran. `start` at ff_cold therefore keeps 1e-15 C at both supplies.
+
+`settle` had carried the same clause since 948ba6a, but it never took effect: the deck sets `ptemp` with `alterparam` and then calls `reset`, which reloads the circuit with the default options. On the old drawing the decks with and without the clause gave the same figures to ten digits, and with the option moved after `reset` they changed (2.5 V, k 0.05: -22.67 % against -22.38 %, 127 s against 90 s). Every `settle` run since 948ba6a, the faulted run of `vcdl_stage_dropped` in the `.ci/run` of 948ba6a among them, therefore ran at the default tolerance. The clause was taken out in 1de242b. The faulted run of `vcdl_stage_dropped`, which turns on hard in every cycle, then stopped at 4.21 us at ff_cold, 2.5 V, k 0.3 at the default tolerance on the new drawing (`signoff sim` of the patched tree, 2026-12-22), and the same deck with 1e-15 C set after the `reset` ran and read 99.64 % (117 s of CPU). `settle` therefore sets 1e-15 C at ff_cold after its `reset`, so that the option takes effect, and every `settle` run at ff_cold costs about 1.4 times the default.
+
 ### Fine runs
 
 `benches/study/solver_check.sh` ran the decks of the sign-off run of 0ebc71d as signed off, as a fine run (T/2000, T/1000 for `start`, and a charge tolerance of 1e-16 C), with trtol of 20 and with the trapezoidal rule, at five points (`benches/study/solver_check.tab`). At the settled point, tt, 3.3 V, k 0.12, `settle` lies within 0.005 point of efficiency, 0.001 point of shoot-through and 0.36 point of vds_on_pct of the fine run, and `start` locks in the same cycle with its drain 0.48 point apart, inside the bounds of 0.1 and 1 point. `loopstep` reads f_u 6 % above the fine run. Where the loop has not settled, the drain moves further. At ss_hot, 2.5 V, k 0.05, where it still falls after 40 cycles (design review, section 10), `settle` reads 2.6 % against 23.9 % in the fine run, so the zvs_2v5 row holds there at the bench's setting only. At ff_cold, 3.3 V, k 0.3, in the limit cycle, it reads 7.2 % against 4.6 %. Efficiency stays within 0.06 point of the fine run at every point. trtol of 20 stopped on a timestep too small at three of the five points, and the trapezoidal rule at two, where it also moved f_u by 35 % at tt, so neither is taken.
@@ -213,7 +243,7 @@ In the 8-core run of 7122832 the runs of the spec stage took 285 minutes of wall
 
 `.ci/run` of 273cf59, which sets `start` at ff_cold, 2.5 V back to 1e-15 C, ran once more on a clean clone with an empty HOME on the 8 cores of the slower host on 2026-12-21. It ended green with SIGNOFF OPEN in 50.3 minutes and 289 core-minutes (DRC, LVS and extraction 82 s, 18 s and 61 s, spec rows 38.5 minutes, faults 11.5 minutes). That `start` run took 13.0 minutes against 10.1 minutes at the default tolerance in the run of 7122832, and read 98.4 %. `loopstep` read f_u = 1734 kHz, and `lock_flipflop` was caught at 12.5 %.
 
-The `.ci/run` of c0d68e1, which differs from 0ad607e in its documents only, ran the spec stage alike (36.2 minutes, no row changed its verdict), but the faulted run of `vcdl_stage_dropped`, which turns on hard in every cycle at ff_cold, 2.5 V, k 0.3, stopped at 5.24 us on a timestep too small at a wiring node of VCTRL1 at the default charge tolerance, so the fault check failed and the run ended red (SIGNOFF FAIL). The extraction named the nodes in another order than in the run of 0ad607e, which had run the same deck. `settle` at ff_cold therefore keeps 1e-15 C as `start` does (section 5).
+The `.ci/run` of c0d68e1, which differs from 0ad607e in its documents only, ran the spec stage alike (36.2 minutes, no row changed its verdict), but the faulted run of `vcdl_stage_dropped`, which turns on hard in every cycle at ff_cold, 2.5 V, k 0.3, stopped at 5.24 us on a timestep too small at a wiring node of VCTRL1 at the default charge tolerance, so the fault check failed and the run ended red (SIGNOFF FAIL). The extraction named the nodes in another order than in the run of 0ad607e, which had run the same deck. 948ba6a then gave `settle` at ff_cold the clause of 1e-15 C that `start` has, but that clause never took effect (section 5).
 
 `.ci/run` of 0ad607e, the controller repair's part 1 (`doc/controller.md` section 9: each pump mirrors its VCDL, C_F of 17 squares a half against 8, the loop settled at every point), ran on a clean clone with an empty HOME on the 8 cores of the same host on 2026-12-21, with nothing else running. It ended green with SIGNOFF OPEN in 45.7 minutes and 285 core-minutes, the CPU time of the whole machine over the run from `/proc/stat` (DRC, LVS and extraction 74 s, 19 s and 51 s, spec rows 36.7 minutes, faults 8.8 minutes, 397 tests). `settle` still runs 40 cycles and `start` 60, and `start` at ff_cold keeps 1e-15 C. `loopstep` read f_u = 573 kHz against 592 kHz predicted. No 2-core run of it was made.
 
