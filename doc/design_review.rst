@@ -1393,3 +1393,121 @@ and takes it out of NT1's path, since the stage also biases its half's
 pump; removing it had left a layout whose loop filters overlap, which
 could not be extracted. A ``signoff sim settle`` of the patched tree read
 99.6 % at ff_cold, 2.5 V, k 0.3 against -20.9 % clean.
+
+13 Findings of the fifth review
+===============================
+
+The fifth review ran a clean clone of 59edfb0 and found the planted PMOS
+fault weaker than the one named, the loop filter's array at every solver
+stop, and a budget in seconds that did not carry from one host to another.
+The rows below record what was done about each finding and the run that
+covers it. Unless a row names another run, the figures come from the
+8-core ``.ci/run`` of d3904fd on a clean clone with an empty HOME
+(2026-12-22, ``doc/budget.md`` section 8), which ended green with SIGNOFF
+OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 40
+     - The PMOS fault plants a weaker fault than the one named.
+     - The tiler closes an odd finger count with a one-stripe leaf (half
+       source with its butted tie, gate and drain), at the outer end of a
+       PMOS array and the inner end of an NMOS array, and widens a supply
+       column to at least 2.2 um where a switch is narrow. The layout of
+       even counts is unchanged: the written Magic views of the reference
+       spec and of the 50 mW spec equal those of 59edfb0, and a per-layer
+       XOR of both cells finds no difference. ``pmos_halved`` plants
+       exactly half of the sized fingers, 5 of 10, and a second entry,
+       ``pmos_halved_zvs``, plants the same patch against the project row
+       ``zvs_2v5_ss_hot``. swadt aims it at the zvs_2v5 point where the
+       faulted design's lock slack, t_late - t_swing - t_cp from its
+       window model, is least: ss_hot, 2.5 V, k 0.05, where the slack
+       falls from 0.0 ns to -0.2 ns. The stand-in runs of the review were
+       known when that measure was chosen. The model ranks points and
+       gives no drain voltage. The planted fault reads 79.32 % efficiency
+       and 31.87 % vds_on_pct there against 87.00 % and -5.79 % clean, so
+       both entries are caught, and the efficiency entry's miss row went.
+       The three runs of that point are the 6-of-10 patch of the review
+       (81.70 %, 10.195 %), its stand-in with 5 of 10 devices removed
+       (80.18 %, 16.2 %) and the exact half (79.32 %, 31.87 %).
+     - ``tests/build.test`` (an odd PMOS count built and extracted, five
+       stripes a side; a garbled and a missing count refused);
+       ``tests/faults.test`` (exact halves of even and odd counts, the
+       lock slack against a hand case, the least slack picked in both
+       orders); both fault entries in the sign-off run; DRC and LVS of
+       both cells of the odd build, clean (``signoff run --only drc,lvs``
+       on a patched copy, 2026-12-22).
+   * - 41
+     - A budget in seconds does not carry across hosts.
+     - ``doc/budget.md`` section 8 counts each whole run in reference
+       cycles: its CPU time over the per-cycle time of the reference deck,
+       the 40-cycle ``settle`` of 59edfb0 at tt, 3.3 V, k 0.12, timed on
+       the same host. The rows ``miss:ci_time_8_cores``,
+       ``miss:ci_time_2_cores`` and ``miss:cost_per_cycle`` are stated in
+       these terms against the slowest host seen, taken at 8.3 s a
+       reference cycle.
+     - ``doc/budget.md`` section 8, the 8-core and 2-core ``.ci/run`` of
+       d3904fd with the reference deck timed before and after each.
+   * - 42
+     - The loop filter's array is where the solver stops.
+     - Each half's filter is one line of units whose Metal5 bottom plates
+       extract as one node, which meets VSS at one place beside its VCDL
+       (one VSS node an array against four, 15.8 ohm and 18.6 ohm from the
+       pin against 54.3 ohm), and whose top plates reach the VCTRL port
+       through 3.4 ohm to 4.6 ohm against 30 ohm. The top plates extract
+       as 17 nodes 11.7 mohm apart, because Magic merges terminals only
+       along the direction in which it computes a tile's current. Every
+       clean ``settle`` point at ff_cold runs at the default tolerance on
+       three extractions, within 0.3 point of vds_on_pct of the old
+       drawing. ``start`` at ff_cold, 3.3 V still stops at k 0.12 or
+       k 0.3 on each extraction, and so did two other drawings. The stops
+       name the netlist's first node, a cap_cmim terminal, and the saved
+       waveforms show a drain swinging 0.36 V to 0.48 V below ground with
+       both NMOS off before lock, so the stop lies in the power stage, not
+       in the filter. ``settle``'s own clause of 1e-15 C had never taken
+       effect, because its ``reset`` reloads the default options; the
+       faulted run of ``vcdl_stage_dropped`` stopped at 4.21 us at the
+       default on the new drawing and runs at 1e-15 C set after the reset
+       (99.644 %), which ``settle`` now does at ff_cold.
+     - ``benches/study/cold_tolerance.sh`` with
+       ``benches/study/cold_tolerance.tab``; ``make ground``, which prints
+       every port of each cell (``tests/ground.test``); ``doc/budget.md``
+       section 5 with the three drawings tried; the ``start`` and
+       ``settle`` rows of the sign-off run. Open as
+       ``miss:start_ff_cold_tolerance``.
+   * - 43
+     - A reference deck timed beside the work reads low.
+     - The reference deck is timed in CPU seconds on one core of the
+       otherwise idle host just before and just after each whole run, and
+       the mean is used with the drift recorded.
+     - ``doc/budget.md`` section 8.
+   * - 44
+     - The PMOS-fault figures come from a stand-in, and the efficiency
+       margin is within the bench's error.
+     - The planted fault's own run decides both entries: 79.32 % in a
+       ``signoff sim`` of the patched tree before the filter redraw, 79.33 %
+       after it, and 79.324 % in the fault stage of the sign-off run, so
+       0.68 point below the limit on three extractions. The runs were
+       repeated after the ``settle`` tolerance changed at ff_cold, which
+       does not touch that point.
+     - Both fault entries in the sign-off run.
+   * - 45
+     - The finished-stage budget was under-counted.
+     - The run of d3904fd, before the mismatch bench and the sensor, is
+       counted in ``doc/budget.md`` section 8 with the reference cycles of
+       each bench and the finished stage estimated from them. The 2-core
+       limit on the slowest host is not met.
+     - ``doc/budget.md`` section 8; ``miss:ci_time_2_cores``.
+   * - 46
+     - An uncaught fault on a met row blocks a release.
+     - With exactly half the PMOS the efficiency entry is caught by its
+       own run, so it no longer stands as a miss on a met row. The entry
+       that still stands uncaught is ``lock_flipflop``, whose aim belongs
+       to the controller repair's part 2.
+     - The faults check of the sign-off run; ``signoff/pending``.

@@ -2,15 +2,22 @@
 # ============================================================================
 # cost_loop.sh   seconds per cycle of each closed-loop bench, alone
 # ============================================================================
-# usage: benches/study/cost_loop.sh [CPU]
+# usage: benches/study/cost_loop.sh [CPU [REFERENCE]]
 # Takes, for start, settle and loopstep, the deck of the last sign-off run
 # that took longest there (from its deck's writing to its log's last
 # line), and runs it again alone, pinned to one core, with ngspice's own
 # statistics. The figures of the rerun must equal the run's, so that the
-# deck is the one that was signed off.
+# deck is the one that was signed off. REFERENCE, the seconds per cycle of
+# the budget's reference deck on the same host, adds the cost in reference
+# cycles per simulated cycle.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 cpu=${1:-0}
+reference=${2:-}
+if [ -n "$reference" ] && ! awk -v r="$reference" 'BEGIN {exit !(r + 0 > 0 && r == r + 0)}'; then
+    echo "cost_loop: the reference time $reference is not a positive number" >&2
+    exit 1
+fi
 spec=build/signoff/txstage/spec
 study=build/study/cost_loop
 rm -rf "$study"
@@ -21,7 +28,7 @@ seconds() {  # seconds LOG
     awk '/^Transient analysis time/ {value = $5} END {print value}' "$1"
 }
 
-printf '%-10s %-24s %7s %9s %11s %10s\n' bench point cycles seconds timepoints s_per_cycle
+printf '%-10s %-24s %7s %9s %11s %10s %12s\n' bench point cycles seconds timepoints s_per_cycle ref_per_cycle
 for bench in start settle loopstep; do
     costliest=""
     most=0
@@ -56,6 +63,11 @@ for bench in start settle loopstep; do
         echo "cost_loop: $bench at $point printed other figures than in the sign-off run" >&2
         exit 1
     fi
-    printf '%-10s %-24s %7s %9.1f %11s %10.2f\n' "$bench" "$point" "$cycles" "$took" "$points" \
-        "$(awk -v s="$took" -v c="$cycles" 'BEGIN {print s / c}')"
+    per_cycle=$(awk -v s="$took" -v c="$cycles" 'BEGIN {print s / c}')
+    in_reference=-
+    if [ -n "$reference" ]; then
+        in_reference=$(awk -v p="$per_cycle" -v r="$reference" 'BEGIN {printf "%.2f", p / r}')
+    fi
+    printf '%-10s %-24s %7s %9.1f %11s %10.2f %12s\n' "$bench" "$point" "$cycles" "$took" "$points" \
+        "$per_cycle" "$in_reference"
 done

@@ -17,7 +17,7 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
 
 ## Results to expect
 
-The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.
+The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. A whole `.ci/run` of d3904fd took 15.9 minutes on 8 cores and 49.2 minutes pinned to two, 2,570 and 2,551 reference cycles of the budget's reference deck (`doc/budget.md` section 8). After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.
 
 The layouts are written to `build/gds/bridge.gds` and `build/gds/ccbridge.gds`. Each opens in KLayout with the kit's technology and layer colours, read-only:
 
@@ -50,7 +50,7 @@ The files are arranged as follows.
 | `specs/` | spec files, one `key value` a line in SI units |
 | `cells/` | leaf schematics (the power stripes, the controller's gates, VCDL stage, pump, C_F unit and gate buffer, and `ctrl.spice`, the controller as leaf instances), and the Magic Tcl and KLayout Python that draw them (`cells/draw/`) |
 | `char/` | characterisation decks, their runner and the committed result tables |
-| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` or of the last sign-off run (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle, solver settings, ground jitter, the ranking of the nets by what merging each saves, the loop's cycles at chosen points and the loop and detector gains at every corner and supply) with their tables |
+| `benches/` | ngspice decks run by `signoff` (`bridge_open`, `maxdelay`, and the closed-loop `start`, `settle` and `loopstep` with their measure includes); `benches/study/` holds the studies of the design review: schematic decks run by `benches/study/run.sh DECK CORNER VDD`, and scripts that rerun the extracted decks of `signoff sim` or of the last sign-off run (deadtime scan, print steps of the open and closed loop, preset check, cost per cycle, solver settings, ground jitter, the ranking of the nets by what merging each saves, the loop's cycles at chosen points, the loop and detector gains at every corner and supply, and the ff_cold points at the default charge tolerance) with their tables |
 | `checks/` | the project's own checks: the tank check (an ngspice .ac of the bench tank at 26 couplings, Im(Z_EQ) > 0 and Q_max / Q_need of at least the charge margin), the prediction check, and the ground measure (`make ground`: the wiring resistors and nodes of every net of the extracted `bridge` and `ccbridge`, and the resistance from each power NMOS source to the VSS pin) |
 | `signoff/` | `txstage.toml`, the locked limits and `pending` |
 | `tests/` | tcltest suites, `tests/cases/` for own inputs, `tests/faults/` for the patches of the planted faults |
