@@ -1212,7 +1212,7 @@ green with SIGNOFF OPEN, no row changed its verdict, ``loopstep`` read
 f_u = 1734 kHz and ``lock_flipflop`` was caught at 12.5 %.
 
 11 Findings of the fourth review
-===============================
+================================
 
 The fourth review timed the whole run past CI's 60 minutes with other work
 beside it, ranked the nets of the extracted ``ccbridge`` by what merging
