@@ -24,6 +24,12 @@ if $temp < 0
 end
 run
 .endc
+
+* The window latch has no reset, and with both gates low the operating
+* point finds it balanced at mid-supply. Its resolution at the first clock
+* edge stopped some extractions on a timestep too small, so the operating
+* point holds it in the state that NT1's first rise sets.
+.include benches/latch.inc
 .include benches/turn_on.inc
 .include benches/lock.inc
 

@@ -259,4 +259,39 @@ test bench-5.4 {no fu_khz without a loop response} -body {
     dict exists [fu_case 1] fu_khz
 } -result 0
 
+# ----------------------------------------------------------------------------
+# Window latch hold
+# ----------------------------------------------------------------------------
+# A free stand-in latch must start held, one tied just past a quarter of
+# the supply from its held level on either node must stop the run, and a
+# netlist without the latch's nodes must fail.
+
+proc latch_case {mode w1 w2} {
+    figures latch_known.sp [point_params vdd 3.3 mode $mode w1 $w1 w2 $w2] latch.inc
+}
+
+test bench-6.1 {a free latch starts held} -body {
+    dict get [latch_case 0 0 0] held
+} -result 1
+
+test bench-6.2 {w1 just over a quarter of the supply stops the run} -body {
+    dict exists [latch_case 1 0.26 1] held
+} -result 0
+
+test bench-6.3 {w1 just under a quarter of the supply passes} -body {
+    dict get [latch_case 1 0.24 1] held
+} -result 1
+
+test bench-6.4 {w2 just under three quarters of the supply stops the run} -body {
+    dict exists [latch_case 1 0 0.74] held
+} -result 0
+
+test bench-6.5 {w2 just over three quarters of the supply passes} -body {
+    dict get [latch_case 1 0 0.76] held
+} -result 1
+
+test bench-6.6 {a netlist without the latch's nodes fails} -body {
+    latch_case 2 0 0
+} -returnCodes error -match glob -result {ngspice failed on latch_known.sp*}
+
 cleanupTests

@@ -220,6 +220,10 @@ On study netlists of the kept drawing, `start` at 3.3 V, k 0.12 ran with the VCT
 
 `settle` had carried the same clause since 948ba6a, but it never took effect: the deck sets `ptemp` with `alterparam` and then calls `reset`, which reloads the circuit with the default options. On the old drawing the decks with and without the clause gave the same figures to ten digits, and with the option moved after `reset` they changed (2.5 V, k 0.05: -22.67 % against -22.38 %, 127 s against 90 s). Every `settle` run since 948ba6a, the faulted run of `vcdl_stage_dropped` in the `.ci/run` of 948ba6a among them, therefore ran at the default tolerance. The clause was taken out in 1de242b. The faulted run of `vcdl_stage_dropped`, which turns on hard in every cycle, then stopped at 4.21 us at ff_cold, 2.5 V, k 0.3 at the default tolerance on the new drawing (`signoff sim` of the patched tree, 2026-12-22), and the same deck with 1e-15 C set after the `reset` ran and read 99.64 % (117 s of CPU). `settle` therefore sets 1e-15 C at ff_cold after its `reset`, so that the option takes effect, and every `settle` run at ff_cold costs about 1.4 times the default.
 
+### Window latch at the operating point
+
+The window latch of the controller has no reset. With both gates low in reset, the operating point of `start` finds its two NOR outputs balanced at 1.61 V (3.3 V supply), and the latch resolves in the first nanosecond after the first clock edge. On one extraction in eight of b4902fc that resolution stopped `start` at tt, 3.3 V, k 0.05 and k 0.12 on a timestep too small at 0.609 ns, the stop of the 2-core `.ci/run` of b4902fc, and on 2 of 272 study netlists with their lines shuffled. Since the latch's first state does not matter to the loop, `start` holds it at the operating point in the state that NT1's first rise sets (`benches/latch.inc`), and stops if the hold did not take. With the hold none of the 48 runs of 20 cycles (eight extractions, six points) and none of the 272 shuffled netlists stopped, at the cost of the bench without it, and at tt, 3.3 V, k 0.12 `start` locked in the same cycle (31) with vds_on_pct -15.27 % against -15.36 %. The hold does not run `start` at ff_cold at the default tolerance: 6 of 8 extractions stopped there with or without it, after the release of the reset. These runs were made by hand on copies of the sign-off decks on 2026-12-22.
+
 ### Fine runs
 
 `benches/study/solver_check.sh` ran the decks of the sign-off run of 0ebc71d as signed off, as a fine run (T/2000, T/1000 for `start`, and a charge tolerance of 1e-16 C), with trtol of 20 and with the trapezoidal rule, at five points (`benches/study/solver_check.tab`). At the settled point, tt, 3.3 V, k 0.12, `settle` lies within 0.005 point of efficiency, 0.001 point of shoot-through and 0.36 point of vds_on_pct of the fine run, and `start` locks in the same cycle with its drain 0.48 point apart, inside the bounds of 0.1 and 1 point. `loopstep` reads f_u 6 % above the fine run. Where the loop has not settled, the drain moves further. At ss_hot, 2.5 V, k 0.05, where it still falls after 40 cycles (design review, section 10), `settle` reads 2.6 % against 23.9 % in the fine run, so the zvs_2v5 row holds there at the bench's setting only. At ff_cold, 3.3 V, k 0.3, in the limit cycle, it reads 7.2 % against 4.6 %. Efficiency stays within 0.06 point of the fine run at every point. trtol of 20 stopped on a timestep too small at three of the five points, and the trapezoidal rule at two, where it also moved f_u by 35 % at tt, so neither is taken.
