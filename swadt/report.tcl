@@ -50,6 +50,15 @@ proc swadt::report::point {sizing k vdd corner} {
     error "report: no operating point at k = $k, $vdd V, $corner"
 }
 
+proc swadt::report::bench_coupling {sizing k} {
+    foreach bench [dict get $sizing bench_k] {
+        if {$bench == $k} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # ----------------------------------------------------------------------------
 # Report text
 # ----------------------------------------------------------------------------
@@ -214,6 +223,9 @@ proc swadt::report::text {sizing spec_file table} {
     set rows {}
     foreach lock [dict get $sizing lock_points] {
         dict with lock {}
+        if {![bench_coupling $sizing $k]} {
+            continue
+        }
         lappend rows [list $corner "$vdd V" $k $half [format "%.2f ns" [expr {$delay * 1e9}]] \
             [format "%.3f V" $vctrl] [format "%.3f to %.3f V" $bottom $top] \
             [format "%.3f V" $margin_low] [format "%.3f V" $margin_high]]

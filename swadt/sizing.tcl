@@ -293,9 +293,10 @@ proc swadt::sizing::deadtime {spec table charge tank pmos_um nmos_um} {
 # ----------------------------------------------------------------------------
 # Bench presets
 # ----------------------------------------------------------------------------
-# One preset for each corner, supply and bench coupling: the deadtime of the
-# open-loop bench and the tank state at the clock edge, with the corner's
-# switch resistance and the drain swing time as the bridge voltage's ramp.
+# One preset for each corner, supply and coupling of the charge rule, so that
+# a bench may run at any of them: the deadtime of the open-loop bench and the
+# tank state at the clock edge, with the corner's switch resistance and the
+# drain swing time as the bridge voltage's ramp.
 
 proc swadt::sizing::presets {spec table charge tank pmos_um nmos_um couplings} {
     set presets {}
@@ -459,5 +460,5 @@ proc swadt::sizing::run {spec table charge leaves} {
         zca_ratio_nom   [expr {[dict get $tank zca] / [dict get $tank rrect_nom]}] \
         zca_ratio_kmax  [expr {[dict get $tank zca] / ([dict get $tank rrect_nom] * $k_max / $k_nom)}] \
         points          $points \
-        presets         [presets $spec $table $charge $tank $pmos_um $nmos_um $bench]
+        presets         [presets $spec $table $charge $tank $pmos_um $nmos_um [couplings $spec]]
 }

@@ -135,9 +135,16 @@ test preset-2.2 {ff_cold and ss_hot at the same point differ} -body {
 } -result 1
 
 test preset-2.3 {an uncomputed coupling, supply or temperature selects no preset} -body {
-    list [dict get [selected 27 3.3 0.2] preset_ok] [dict get [selected 27 3.0 0.05] preset_ok] \
+    list [dict get [selected 27 3.3 0.205] preset_ok] [dict get [selected 27 3.0 0.05] preset_ok] \
         [dict get [selected 60 3.3 0.05] preset_ok]
 } -result {0 0 0}
+
+test preset-2.4 {a coupling of the charge rule between the bench couplings selects its own values} -body {
+    set preset  [preset $sizing ss_hot 0.07 2.5]
+    set figures [selected 125 2.5 0.07]
+    list [dict get $figures preset_ok] [near [dict get $figures il1_0] [dict get $preset il1] 1e-4] \
+        [near [dict get $figures tdead_pt] [dict get $preset tdead] 1e-4]
+} -result {1 ok ok}
 
 # ----------------------------------------------------------------------------
 # Refusals
