@@ -33,7 +33,7 @@ XD2 ckd1 ckd2 VDD 0 inv wn=1u wp=2u nl={delay_l} pl={delay_l}
 XL1 CK ckd1 VDD nt1b VDD 0 nand3 wn=8u wp=6u
 XL2 ckb ckd2 VDD nt2b VDD 0 nand3 wn=8u wp=6u
 VTX TX 0 PWL(0 {vdd} 20n {vdd} 21n 0 100n 0 101n {vdd})
-XS  TX a VDD 0 inv wn=2u wp=0.5u nl=0.45u pl=3u
+XS  TX a VDD 0 inv wn=2u wp=0.5u nl=0.45u pl=2u
 XUP a VDD upb2 VDD 0 nand2
 XDN VDD a 0 dn2 VDD 0 nor3
 

@@ -18,7 +18,7 @@ XV  CK XS VCTRL VDD 0 NB vcdl
 .control
 set num_threads=1
 let half = vdd / 2
-let step = 0.05
+let step = 0.01
 echo "vcdl_step_v = $&step"
 
 * The delay runs from the second clock rise to the fall of xs, each at half

@@ -563,12 +563,18 @@ closed-loop benches must keep.
        compensation delay whenever the drain is late, against UPs that
        follow the error, so the loop dithers with a partly hard turn-on
        every third or fourth cycle.
-     - The sense PMOS is 3 um long, 2.3 ns to 4.3 ns over the corners
-       (``char/logic.tab``), which the VCDL's range still covers at
-       ss_hot 2.5 V (2 um fell 0.49 ns short there). The dither itself
-       stays: its size is I_cp t_cp K_VCDL / C_F, largest at ff_cold.
-     - The zvs, zvs_2v5 and zvs_reset rows of the sign-off run, with the
-       points that still fail in ``signoff/pending`` (section 8).
+     - The sense PMOS is 2 um long, 1.3 ns to 2.9 ns over the corners
+       (``char/logic.tab``), and the VCDL table steps 0.01 V, which shows
+       its range covering the longer lock delay at ss_hot 2.5 V. The
+       dither itself stays: its size is I_cp t_cp K_VCDL / C_F, largest at
+       ff_cold.
+     - The zvs, zvs_2v5, zvs_2v5_k07 and zvs_reset rows of the sign-off
+       run (``doc/controller.md`` section 9.6).
+   * - 47
+     - At ss_hot, 2.5 V, k 0.07 half 1 settled at 10.5 %, its target past
+       the ring-back of TX2.
+     - Sense PMOS 2 um (row 25), DN source 2/2 um, C_F 18 squares.
+     - Row ``zvs_2v5_k07``; ``doc/controller.md`` section 9.6.
 
 7 Tank preset against long extracted runs
 =========================================
@@ -1330,7 +1336,7 @@ tree on 2026-12-21 with the layout of 0ad607e; the ``.ci/run`` of 0ad607e
        2.2 ns shortened the deadtime by 3.3 ns, and the DN of 3.7 ns to
        4.1 ns that followed turned on at 85 % to 97 %. Each half's pump
        now mirrors its own VCDL's starving current I_T, 2 I_T for UP and
-       1.25 I_T for DN, so K_VCDL I_up spreads 1.21 to 1 over the lock
+       (then) 1.25 I_T for DN, so K_VCDL I_up spreads 1.21 to 1 over the lock
        points with the measured detector gain against 3.5 to 1 before.
        swadt reads G_PD of UP and DN at every corner and supply from
        ``benches/study/gpd.tab`` and sizes C_F, 17 squares, so that the
@@ -1507,7 +1513,8 @@ OPEN.
    * - 46
      - An uncaught fault on a met row blocks a release.
      - With exactly half the PMOS the efficiency entry is caught by its
-       own run, so it no longer stands as a miss on a met row. The entry
-       that still stands uncaught is ``lock_flipflop``, whose aim belongs
-       to the controller repair's part 2.
+       own run, so it no longer stands as a miss on a met row. Since the
+       sense delay was shortened (row 47) ``lock_flipflop`` is caught and
+       the entry that stands uncaught is ``pmos_halved_zvs``, whose patch
+       the efficiency entry catches.
      - The faults check of the sign-off run; ``signoff/pending``.

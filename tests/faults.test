@@ -141,6 +141,6 @@ test faults-4.1 {the sizing dict names each fault's row and point} -setup {
     set result
 } -cleanup {
     namespace delete loaded
-} -result {pmos_halved efficiency ss_hot 2.5 0.05 pmos_halved zvs_2v5 ss_hot 2.5 0.05 lock_flipflop zvs_reset tt 3.3 0.12 vcdl_stage_dropped zvs_2v5 ff_cold 2.5 0.3}
+} -result {pmos_halved efficiency ss_hot 2.5 0.05 pmos_halved zvs_2v5 ss_hot 2.5 0.05 lock_flipflop zvs_reset ss_hot 3.3 0.12 vcdl_stage_dropped zvs_2v5 ff_cold 2.5 0.3}
 
 cleanupTests

@@ -496,7 +496,7 @@ proc swadt::row::pump {{name pump} {parameters {}}} {
     dict with p {}
 
     load $name -silent
-    set n [chain n $edge $n_bottom {pb {2.0 2} VSS {2.0 1.25} - {0.45 1} vctrl {0.45 1 1.45} VSS}]
+    set n [chain n $edge $n_bottom {pb {2.0 2} VSS {2.0 2} - {0.45 1} vctrl {0.45 1 1.45} VSS}]
     set pm [chain p $edge $p_top {pb {2.0 2} VDD {2.0 2} - {0.40 1 2.0} vctrl}]
     set nslots [dict get $n slots]
     set pslots [dict get $pm slots]

@@ -45,7 +45,7 @@ set swadt::row::rules {
 set swadt::row::catalog {
     inv       {gates in      nslots {VSS out}         pslots {VDD out}         wn 1 wp 2}
     inv_delay {gates in      nslots {VSS out}         pslots {VDD out}         wn 1 wp 2 nl 2 pl 2}
-    inv_sense {gates in      nslots {VSS out}         pslots {VDD out}         wn 2 wp 0.5 pl 3}
+    inv_sense {gates in      nslots {VSS out}         pslots {VDD out}         wn 2 wp 0.5 pl 2}
     nand2     {gates {a b}   nslots {VSS - out}       pslots {out VDD out}     wn 2 wp 2}
     nand3     {gates {a b c} nslots {VSS - - out}     pslots {out VDD out VDD} wn 8 wp 6}
     nor2      {gates {a b}   nslots {out VSS out}     pslots {VDD - out}       wn 1 wp 4}

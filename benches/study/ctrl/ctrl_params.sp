@@ -14,7 +14,7 @@
 
 * pump and loop filter
 .param pump_wm  = 2u
-.param pump_wn  = 1.25u
+.param pump_wn  = 2u
 .param pump_wp  = 2u
 .param cf_w     = 36.5u
 

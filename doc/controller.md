@@ -23,7 +23,7 @@ UP ends on NT2's rise, through the window latch, and DN starts on the same rise,
 
 ## 2 Devices
 
-The controller holds 98 MOS devices, all sg13_hv, including both gate buffers. Its bias resistors are rppd and its capacitors cap_cmim, so no ideal element is left. The following table lists them as they stand after the repair of section 9, which took out the shared pump bias (an rppd of 230 um and three MOS) and gave each half's pump a mirror of its own VCDL's bias. Sections 3 to 8 describe the controller before that repair.
+The controller holds 98 MOS devices, all sg13_hv, including both gate buffers. Its bias resistors are rppd and its capacitors cap_cmim, so no ideal element is left. The following table lists them as they stand now, after the repair of section 9, which took out the shared pump bias (an rppd of 230 um and three MOS) and gave each half's pump a mirror of its own VCDL's bias, and after the changes of section 9.6. Sections 3 to 8 describe the controller before that repair.
 
 | Block | Devices | Sizes |
 |---|---|---|
@@ -33,8 +33,8 @@ The controller holds 98 MOS devices, all sg13_hv, including both gate buffers. I
 | duty limiter, each half | NAND3 | 8/6 um |
 | gate buffer, each half | inverter on VDRV | 40/100 um |
 | VCDL, each half | rppd 250 um x 1 um into a 4/2 um NMOS diode; steal NMOS 4/1 um with 100 um rppd in its source; precharge PMOS 2/0.4 um, switch NMOS 2/0.45 um, starve mirror 1/2 um; cap_cmim 10 x 10 um; inverter 1/3 um at L = 1 um, inverter 1/2 um | 9 MOS |
-| phase detector, each half | sense inverter 2/0.5 um at L 0.45/4 um, gate inverter 1/2 um, NAND2 2/2 um, lock set PMOS 1 um, reset NMOS 1 um, NOR3 1/6 um | 16 MOS |
-| pump, each half | NMOS mirror 2/2 um and PMOS diode 2/2 um, biased from the half's own VCDL (section 9); UP source 2/2 um, UP switch 1/0.4 um, DN switch 1/0.45 um, DN source 1/2 um, reset NMOS 1/0.45 um; C_F cap_cmim 36.5 x 36.5 um in this study | 7 MOS |
+| phase detector, each half | sense inverter 2/0.5 um at L 0.45/2 um, gate inverter 1/2 um, NAND2 2/2 um, lock set PMOS 1 um, reset NMOS 1 um, NOR3 1/6 um | 16 MOS |
+| pump, each half | NMOS mirror 2/2 um and PMOS diode 2/2 um, biased from the half's own VCDL (section 9); UP source 2/2 um, UP switch 1/0.4 um, DN switch 1/0.45 um, DN source 2/2 um, reset NMOS 1/0.45 um; C_F 18 cap_cmim units of 216 fF (36.5 x 36.5 um in the study) | 7 MOS |
 
 Widths are NMOS/PMOS. The clock chain and reset take 10 devices, the window latch 8 and each half 40.
 
@@ -101,7 +101,7 @@ One run at tt, 3.3 V and k 0.12, alone on the machine, took 249 s for 60 cycles 
 
 ## 8 The drawn controller in the loop
 
-The drawn controller differs from the study's in two ways that the loop showed after extraction, both recorded in the design review (section 6, findings 24 and 25). Its ground first shared about 73 ohm of via stacks with the gate buffers, so every gate edge lifted it by up to 0.35 V and the VCDL fired early. It now leaves on its own ground run. Its sense inverter's PMOS is 3 um long instead of 4 um, so that the loop places turn-on earlier in the ZVS window at low coupling.
+The drawn controller differs from the study's in two ways that the loop showed after extraction, both recorded in the design review (section 6, findings 24 and 25). Its ground first shared about 73 ohm of via stacks with the gate buffers, so every gate edge lifted it by up to 0.35 V and the VCDL fired early. It now leaves on its own ground run. Its sense inverter's PMOS is 2 um long instead of 4 um, so that the loop places turn-on earlier in the ZVS window at low coupling (section 9.6).
 
 swadt predicts the lock time from reset with the model of `swadt::loop::lock_time`. While the deadtime is oversized, the drains follow the tank current once NT1 is off, and TX2 returns high about a quarter period after the middle of NT1's on-time. UP therefore lasts at most T/4 - delay/2 - t_cp, and VCTRL climbs at I_cp times that over C_F until the timing error falls below the window, after which it follows the error with g. At tt, 3.3 V and k = 0.12 the model gives 25 cycles. The start bench on the extracted `ccbridge` reads VCTRL1 climbing 0.08 V to 0.09 V a cycle from cycle 3, with UP pulses of 12 ns to 14 ns ended by TX2's return, and an extra UP of about 2.6 ns at each clock rise while TX2 is still low. Without the lock flip-flop a DN of t_cp follows every cycle in which the drain returns before NT2 rises, and the model then never locks at tt, 3.3 V, k 0.05 and 0.12, and at ss_hot, 3.3 V, k 0.12.
 
@@ -179,7 +179,7 @@ The DN strength and C_F were settled by `signoff sim settle` on the working tree
 | UP 2 I_T, DN I_T, C_F of 16 squares | -18.5 % | -20.2 % / -16.8 % | -22.7 % | -6.3 % | 5.0 % | -15.5 % |
 | UP 2 I_T, DN 2 I_T, C_F of 16 squares | -17.0 % | | | -4.0 % | 17.0 % | -15.0 % |
 
-The ff_cold points turn on soft with either DN. At ss_hot, 2.5 V, k 0.09 the DN decides. `benches/study/mechanism.sh` on both trials' decks showed half 1 there settling slowly: with the DN of I_T the drain at turn-on fell from 27 % at cycle 18 to between 4.6 % and 5.0 % from cycle 29 on, at a deadtime of 8.96 ns with UPs of 0.3 ns to 0.5 ns and DNs of at most 0.7 ns, while with the DN of 2 I_T it stood at 8.2 % at cycle 39 after DNs of 3 ns to 9 ns. Half 2 at the same point settled at -16.4 % and 7.58 ns: half 1 locks 1.4 ns later than half 2 there, so its turn-on sits near the late edge of the window. A DN weaker than UP is therefore kept. Its strength, 1.25 I_T against 2 I_T for UP, comes from the loop gains of section 9.3.
+The ff_cold points turn on soft with either DN. At ss_hot, 2.5 V, k 0.09 the DN decides. `benches/study/mechanism.sh` on both trials' decks showed half 1 there settling slowly: with the DN of I_T the drain at turn-on fell from 27 % at cycle 18 to between 4.6 % and 5.0 % from cycle 29 on, at a deadtime of 8.96 ns with UPs of 0.3 ns to 0.5 ns and DNs of at most 0.7 ns, while with the DN of 2 I_T it stood at 8.2 % at cycle 39 after DNs of 3 ns to 9 ns. Half 2 at the same point settled at -16.4 % and 7.58 ns: half 1 locks 1.4 ns later than half 2 there, so its turn-on sits near the late edge of the window. A DN weaker than UP was therefore kept, at 1.25 I_T from the loop gains of section 9.3, until the shorter sense delay of section 9.6.
 
 ### 9.3 Detector gain and loop gain at every corner and supply
 
@@ -196,7 +196,7 @@ The ff_cold points turn on soft with either DN. At ss_hot, 2.5 V, k 0.09 the DN 
 
 With 14 squares the loop gain of UP lay between 0.449 and 0.513 at every corner and supply, a spread of 1.14 to 1: the detector gain itself follows the corners the other way, 3.2 to 3.5 at ss_hot, where K_VCDL I_up is least, against 1.9 to 2.0 at ff_cold. Its factor of about 2 at tt is the one that section 4.2 of the plan takes from `loopstep`. The DN of the step up lasted 3.7 ns to 7.1 ns against an error of 1.5 ns to 2.6 ns of deadtime, so DN does not follow the error: it is the jump of a compensation delay and the drain's pull-down that section 4.2 names, and its gain spread 1.8 to 1, from 0.240 at ff_cold, 3.3 V to 0.424 at ss_hot, 2.5 V. The ripple is the span of VCTRL1 over the first 0.45 period of the three cycles before the step, read against the bench's ground, so it holds the ground's bounce as well; times K_VCDL it reaches 5.4 ns at ff_cold, 3.3 V.
 
-swadt reads both gains from `benches/study/gpd.tab`, which `gpd.tcl` wrote from the logs of that run with the pump table of that design, after which the DN source was widened (below). Its sizing takes G_PD K_VCDL I_up at every one of the 48 lock points (both halves, four couplings, every corner and supply) at the lock voltage it predicts, with the slope and current of the tables there. Those products spread 1.21 to 1, so C_F places the loop gain of UP inside 0.25 to 0.5 everywhere: from the 17 squares that fu_ratio = 15 gives at tt, 3.3 V, the band keeps 17, for a predicted 0.389 to 0.470. The DN's gain spreads too widely for one C_F to hold both, since its G_PD ranges 3.4 to 1: with DN of I_T the products of DN and UP together spread 2.5 to 1, and with the DN of 1.25 I_T that the design takes 2.13 to 1. DN of 1.25 I_T puts it at a predicted 0.232 to 0.459, which the sizing report flags, and a DN stronger still would lift the ss_hot point where the DN already decides (section 9.2). The same rule sizes `tests/cases/spec_50mw.spec` with 23 squares, for a loop gain of UP of 0.254 to 0.349 and of DN of 0.163 to 0.336.
+swadt read both gains from `benches/study/gpd.tab`, which `gpd.tcl` wrote from the logs of that run with the pump table of that design, after which the DN source was widened (below); section 9.6 gives the table it reads now. Its sizing took G_PD K_VCDL I_up at every one of the 48 lock points (both halves, four couplings, every corner and supply) at the lock voltage it predicted, with the slope and current of the tables there. Those products spread 1.21 to 1, so C_F placed the loop gain of UP inside 0.25 to 0.5 everywhere: from the 17 squares that fu_ratio = 15 gave at tt, 3.3 V, the band kept 17, for a predicted 0.389 to 0.470. The DN's gain spread too widely for one C_F to hold both, since its G_PD ranged 3.4 to 1: with DN of I_T the products of DN and UP together spread 2.5 to 1, and with DN of 1.25 I_T 2.13 to 1. DN of 1.25 I_T put it at a predicted 0.232 to 0.459, and a DN stronger still would have lifted the ss_hot point where the DN then decided (section 9.2). The same rule sized `tests/cases/spec_50mw.spec` with 23 squares, for a loop gain of UP of 0.254 to 0.349 and of DN of 0.163 to 0.336.
 
 ### 9.4 The repaired loop in sign-off
 
@@ -240,3 +240,20 @@ The second spec, `tests/cases/spec_50mw.spec` (50 mW, fu_ratio 20, 4 NMOS finger
 | ff_cold, 3.3 V | -1.9 mV | 0.383 | 0.237 | 9.00 ns | -13.8 % | 5.12 to 10.94 ns | 3.88 ns | 4.18 ns | 0.61 ns | 5.3 ns |
 
 With the loop settled, the loop gain of UP lies between 0.309 and 0.405 at five corners and supplies, against the 0.389 to 0.470 that swadt predicts over the lock points, and that of DN between 0.237 and 0.475. At ss_hot, 2.5 V the loop had not settled before the step: VCTRL1 still moved 10.2 mV in the cycle before it, the deadtime stood at 11.3 ns with the drain at 51.8 %, as in the slow creep of section 9.4, so that row's gains are not a loop gain. Each DN step is 0.5 ns to 1.0 ns of deadtime against an early margin of 3.8 ns to 4.9 ns, well inside it, though the DN after a step of 20 mV to 27 mV lasts 4.2 ns to 7.4 ns and does not follow the error. The settled deadtime lies 1.0 ns to 2.1 ns from the window's late edge, nearer that edge than the early one. The ripple of VCTRL1, read against the bench's ground, times K_VCDL, is 1.3 ns to 5.3 ns, more than the DN step; it holds the ground's bounce at the gate edges, which the VCDL's steal device, tied to the same ground, does not see whole, and no run here separated the two.
+
+### 9.6 Sense delay and DN at low coupling
+
+At ss_hot and 2.5 V the drain rings back from the body diode soonest between k_min and the coupling of the least Q_max / Q_need. With the 3 um sense PMOS the loop's target, t_cp after TX2's fall, lay past that ring-back for half 1 there: `settle` at k 0.07, 60 cycles at T/600, read 10.53 %, with half 1 settled at a deadtime of 8.60 ns against 7.27 ns for half 2 (`signoff sim` of the working tree on b4902fc, 2026-12-22). The sense PMOS is now 2 um long, which gives t_cp of 1.32 ns (ff_cold, 3.3 V) to 2.88 ns (ss_hot, 2.5 V) in `char/logic.tab`, against 1.88 ns to 4.35 ns. The DN that follows a missed edge lasts about t_cp, so the shorter delay weakens DN by about the same share, and the DN source is 2/2 um: DN sinks 2 I_T, as UP sources. The longer lock delay that the shorter t_cp asks for lies within half a period of the VCDL at every point, and `char/vcdl.tab` steps 0.01 V so that the sizing sees it; at 0.05 V steps its last row lay up to 3.5 ns below half a period.
+
+`benches/study/gpd.sh` on `signoff sim` decks of the changed controller with C_F of 17 squares (2026-12-23, `benches/study/gpd_runs.tab`) gave the gains below, and `benches/study/gpd.tab` holds its G_PD. From these swadt sizes C_F at 18 squares and predicts a loop gain of UP of 0.349 to 0.423 and of DN of 0.244 to 0.357 over every lock point.
+
+| Corner, supply | g of UP | G_PD of UP | g of DN | G_PD of DN | DN after the step |
+|---|---|---|---|---|---|
+| tt, 2.5 V | 0.360 | 2.30 | 0.363 | 2.18 | 4.89 ns |
+| tt, 3.3 V | 0.410 | 2.39 | 0.344 | 1.94 | 3.41 ns |
+| ss_hot, 2.5 V | 0.373 | 3.21 | 0.357 | 2.91 | 4.06 ns |
+| ss_hot, 3.3 V | 0.375 | 2.76 | 0.348 | 2.47 | 2.81 ns |
+| ff_cold, 2.5 V | 0.398 | 2.11 | 0.289 | 1.41 | 4.43 ns |
+| ff_cold, 3.3 V | 0.414 | 2.06 | 0.260 | 1.25 | 2.69 ns |
+
+The whole `signoff run` of the working tree with C_F of 18 squares (2026-12-23) met every binding row that is built. The drain at turn-on read at worst -14.31 % (zvs, ss_hot, k 0.12), -16.54 % (zvs_2v5, ss_hot, k 0.12), -15.98 % (zvs_2v5_least), -16.43 % (zvs_2v5_k07, ss_hot) and -13.91 % (zvs_reset, ss_hot, k 0.12). The loop locked from reset after 22 to 39 cycles at 3.3 V and 31 to 48 cycles at 2.5 V, k 0.05 (lock_2v5), efficiency lay between 87.01 % and 94.92 %, and the controller drew at most 163.4 uA. In the same run the lock flip-flop fault, which swadt now aims at ss_hot, 3.3 V, k 0.12, was caught there: with both flip-flops set the loop did not lock within 60 cycles and turned on at 117.6 %. The halved PMOS was caught by efficiency (79.36 %) but not at zvs_2v5_ss_hot, which read -17.96 % against -18.91 % clean.
