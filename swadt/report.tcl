@@ -111,6 +111,8 @@ proc swadt::report::text {sizing spec_file table} {
         [list C2 [format "%.3f pF" [expr {[dict get $sizing c2] * 1e12}]]] \
         [list C_A [format "%.2f pF" [expr {[dict get $sizing ca] * 1e12}]]] \
         [list R_RECT,nom [format "%.2f ohm" [dict get $sizing rrect_nom]]] \
+        [list R_RECT "R_RECT,nom k / k_nom; with R_RECT fixed at R_RECT,nom the ZVS, shoot-through\
+            and efficiency rows fail at high coupling"] \
         [list {\|Z_CA\| / R_RECT} [format "%.2f at k_nom, %.2f at k_max" \
             [dict get $sizing zca_ratio_nom] [dict get $sizing zca_ratio_kmax]]] \
         [list "open-loop deadtime at k_nom, 3.3 V, tt" [format "%.2f ns" [expr {[dict get $sizing tdead] * 1e9}]]]]] ""

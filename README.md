@@ -15,6 +15,8 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
 
 `swadt size` prints a summary and writes a sizing report, `build/sizing/NAME.md`, with the finger counts and on-resistances, the tank and load, the predicted power at each coupling and supply, Q_max / Q_need, and the loop: C_F, sized so that the loop gain of UP lies within 0.25 to 0.5 at every lock point, the loop gains of UP and DN at every corner and supply, the VCDL stage count, the predicted lock voltage of each half against the pump's range, and the predicted figure of each planted circuit fault, clean and faulted, at the point where it is aimed. The report flags a switch that sits on its finger budget and a loop gain of DN outside that band.
 
+The load is a battery behind the rectifier, as in section IV of "A Reconfigurable Cross-Connected Wireless-Power Transceiver for Bidirectional Device-to-Device Wireless Charging", so R_RECT follows the coupling: R_RECT = R_RECT,nom k / k_nom, with R_RECT,nom from the sizing report. The bench tank (`benches/tank.inc`) and every row of the specification use that load. With R_RECT fixed at R_RECT,nom the ZVS, shoot-through and efficiency rows fail at high coupling.
+
 ## Results to expect
 
 The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. A whole `.ci/run` of d3904fd took 15.9 minutes on 8 cores and 49.2 minutes pinned to two, 2,570 and 2,551 reference cycles of the budget's reference deck (`doc/budget.md` section 8). After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.

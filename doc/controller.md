@@ -2,7 +2,7 @@
 
 ## 1 Scheme
 
-Each NMOS gate is driven by one half of the controller. Half 1 turns MN1 on when the clock rises, after a non-overlap delay, and turns it off when its VCDL, started by the same rising edge, runs out. Its phase detector compares the fall of the other drain TX2, delayed by a compensation delay, with the rise of the other gate NT2, and pumps the difference into its loop filter. Half 2 is the mirror image on the inverted clock. The schematic is `benches/study/ctrl/ctrl.spice`, with its sizes in `benches/study/ctrl/ctrl_params.sp`. It was run as a study on the extracted bridge of the repaired sizing, before the leaves are drawn.
+Each NMOS gate is driven by one half of the controller. Half 1 turns MN1 on when the clock rises, after a non-overlap delay, and turns it off when its VCDL, started by the same rising edge, runs out. Its phase detector compares the fall of the other drain TX2, delayed by a compensation delay, with the rise of the other gate NT2, and pumps the difference into its loop filter. Half 2 is the mirror image on the inverted clock. CLK must have 50 % duty: at maximum VCDL delay the AND duty limiter keeps the NMOS gate duty below 0.5 by only 1.1 % of the period at worst (0.4887 at ff_cold, 3.3 V in the whole `signoff run` of 2026-12-23, section 9.6), so a clock with a longer high time breaks the duty row at maximum delay. The schematic is `benches/study/ctrl/ctrl.spice`, with its sizes in `benches/study/ctrl/ctrl_params.sp`. It was run as a study on the extracted bridge of the repaired sizing, before the leaves are drawn.
 
 The signals of half 1 are given in the following table.
 
@@ -37,6 +37,8 @@ The controller holds 98 MOS devices, all sg13_hv, including both gate buffers. I
 | pump, each half | NMOS mirror 2/2 um and PMOS diode 2/2 um, biased from the half's own VCDL (section 9); UP source 2/2 um, UP switch 1/0.4 um, DN switch 1/0.45 um, DN source 2/2 um, reset NMOS 1/0.45 um; C_F 18 cap_cmim units of 216 fF (36.5 x 36.5 um in the study) | 7 MOS |
 
 Widths are NMOS/PMOS. The clock chain and reset take 10 devices, the window latch 8 and each half 40.
+
+The controller draws from VDDC, except for the two gate buffers, which draw from VDRV. The row controller_current is the VDDC current alone: the buffers' VDRV current lies outside it and is counted in the efficiency, with those of VDDP1, VDDP2 and VDDC (`benches/power.inc`).
 
 ## 3 Sizing rules
 
