@@ -1480,13 +1480,17 @@ OPEN.
        effect, because its ``reset`` reloads the default options; the
        faulted run of ``vcdl_stage_dropped`` stopped at 4.21 us at the
        default on the new drawing and runs at 1e-15 C set after the reset
-       (99.644 %), which ``settle`` now does at ff_cold.
+       (99.644 %), which ``settle`` now does at ff_cold. A stop of
+       ``start`` at tt in the first nanosecond, seen on one extraction in
+       eight, came from the window latch, balanced at mid-supply at the
+       operating point; ``start`` now holds it (``benches/latch.inc``,
+       ``doc/budget.md`` section 5).
      - ``benches/study/cold_tolerance.sh`` with
        ``benches/study/cold_tolerance.tab``; ``make ground``, which prints
        every port of each cell (``tests/ground.test``); ``doc/budget.md``
        section 5 with the three drawings tried; the ``start`` and
-       ``settle`` rows of the sign-off run. Open as
-       ``miss:start_ff_cold_tolerance``.
+       ``settle`` rows of the sign-off run; ``tests/bench.test`` for the
+       latch hold. Open as ``miss:start_ff_cold_tolerance``.
    * - 43
      - A reference deck timed beside the work reads low.
      - The reference deck is timed in CPU seconds on one core of the
