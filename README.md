@@ -19,7 +19,7 @@ The load is a battery behind the rectifier, as in section IV of "A Reconfigurabl
 
 ## Results to expect
 
-The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. A whole `.ci/run` of d3904fd took 15.9 minutes on 8 cores and 49.2 minutes pinned to two, 2,570 and 2,551 reference cycles of the budget's reference deck (`doc/budget.md` section 8). After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.
+The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. A whole `.ci/run` of 605e8c5 took 19.3 minutes on 8 cores and 59.4 minutes pinned to two, 2,653 and 2,870 reference cycles of the budget's reference deck (`doc/budget.md` section 8). After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.
 
 The layouts are written to `build/gds/bridge.gds` and `build/gds/ccbridge.gds`. Each opens in KLayout with the kit's technology and layer colours, read-only:
 

@@ -297,46 +297,47 @@ What is left is the count of kept nodes that the devices and the wiring capacito
 
 The budget is counted in reference cycles (architecture section 7): the CPU time of the work over the per-cycle CPU time of the reference deck, the 40-cycle `settle` of 59edfb0 at tt, 3.3 V, k 0.12, run alone on one core of the same host. The deck is the one that the workplace's `reference-deck` tool builds once on a host from a checkout of 59edfb0 and times pinned to core 0. It was timed on the otherwise idle host just before and just after each whole run, and the mean of the two is used. The CPU time of a whole run is the busy time of all cores from `/proc/stat` between its start and its end, on a host that ran nothing else, and `/usr/bin/time` on `.ci/run` gave the same within 0.3 %. The reference deck printed -15.287 % and 94.362 % in every timing, the figures of its sign-off run.
 
-The table gives the whole `.ci/run` of d3904fd on clean clones with an empty HOME on 2026-12-22, on the 8 cores of the host and pinned to two of them (`taskset -c 0,1` with `JOBS=2`), beside the fifth review's run of 59edfb0 on its own host. Both runs of d3904fd ended green with exit 0 and SIGNOFF OPEN.
+The table gives the whole `.ci/run` of 605e8c5 on clean clones with an empty HOME on 2026-12-23, on the 8 cores of the host and pinned to two of them (`taskset -c 0,1` with `JOBS=2`), beside that of d3904fd of 2026-12-22 on the host of the previous session. Every run ended green with exit 0 and SIGNOFF OPEN. 605e8c5 carries the controller with the 2 um sense PMOS and the DN of 2 I_T (`doc/controller.md` section 9.6) and the row zvs_2v5_k07.
 
-| Run | d3904fd, 8 cores | d3904fd, 2 cores | 59edfb0, 8 cores (fifth review) |
-|---|---|---|---|
-| reference deck before and after, CPU for 40 cycles | 89.1 s, 91.2 s | 91.2 s, 89.4 s | 128.7 s |
-| drift over the run | +2.4 % | -2.0 % | |
-| seconds per reference cycle, mean | 2.254 | 2.258 | 3.22 |
-| DRC, LVS and extraction of both cells | 18 s, 5 s and 17 s | 48 s, 8 s and 38 s | 26 s, 6 s and 22 s |
-| spec rows, every bench and point | 12.2 minutes | 43.9 minutes | 15.6 minutes |
-| faults, six entries (five on 59edfb0) | 3.6 minutes | 5.2 minutes | 4.6 minutes |
-| whole `.ci/run` | 15.9 minutes | 49.2 minutes | 20.2 minutes |
-| CPU | 96.5 core-minutes | 96.0 core-minutes | 123 core-minutes |
-| reference cycles | 2,570 | 2,551 | about 2,290 |
+| Run | 605e8c5, 8 cores | 605e8c5, 2 cores | d3904fd, 8 cores | d3904fd, 2 cores |
+|---|---|---|---|---|
+| reference deck before and after, CPU for 40 cycles | 105.2 s, 98.4 s | 98.6 s, 93.8 s | 89.1 s, 91.2 s | 91.2 s, 89.4 s |
+| drift over the run | -6.5 % | -4.9 % | +2.4 % | -2.0 % |
+| seconds per reference cycle, mean | 2.545 | 2.405 | 2.254 | 2.258 |
+| DRC, LVS and extraction of both cells | 20 s, 7 s and 22 s | 29 s, 10 s and 47 s | 18 s, 5 s and 17 s | 48 s, 8 s and 38 s |
+| spec rows, every bench and point | 15.4 minutes | 53.4 minutes | 12.2 minutes | 43.9 minutes |
+| faults, six entries | 3.8 minutes | 5.9 minutes | 3.6 minutes | 5.2 minutes |
+| whole `.ci/run` | 19.3 minutes | 59.4 minutes | 15.9 minutes | 49.2 minutes |
+| CPU | 112.5 core-minutes | 115.0 core-minutes | 96.5 core-minutes | 96.0 core-minutes |
+| reference cycles | 2,653 | 2,870 | 2,570 | 2,551 |
 
-The two runs of d3904fd agree within 1 % in reference cycles, and their figures agree within 0.23 point of vds_on_pct and 0.002 point of efficiency at every row's worst point, though each extraction named the wiring nodes in another order (section 6). The run counts about 280 reference cycles more than 59edfb0. About 160 of them are `settle` at ff_cold, whose charge tolerance of 1e-15 C now takes effect (section 5), and about 60 the sixth fault entry, a rebuild, an extraction and one 40-cycle `settle`; the rest lies within what the count may move from one host to another.
+The reference deck drifted by 5 % to 7 % over each run of 605e8c5, against 2 % for d3904fd, so the two counts of 605e8c5 differ by 8 % where those of d3904fd agreed within 1 %. The row zvs_2v5_k07 adds about 250 reference cycles, three runs of 60 cycles at T/600, and the faults stage now runs `start` for the lock flip-flop at ss_hot.
 
-The reference cycles of each bench come from the 8-core run, as the sum over its runs of the time from the deck's writing to its log's last line, eight runs at a time. Runs of one deck started eight at a time cost about 13 % more each than one alone (architecture section 7), which this count keeps.
+The reference cycles of each bench come from the 8-core run of 605e8c5, as the sum over its runs of the time from the deck's writing to its log's last line, eight runs at a time. Runs of one deck started eight at a time cost about 13 % more each than one alone (architecture section 7), which this count keeps.
 
 | Bench | Runs | Cycles a run | Seconds | Reference cycles | Per simulated cycle |
 |---|---|---|---|---|---|
-| `start` | 12 | 60 | 2333 | 1,035 | 1.44 |
-| `settle`, ff_cold at 1e-15 C | 8 | 40 | 1062 | 471 | 1.47 |
-| `settle`, tt and ss_hot | 16 | 40 | 1413 | 627 | 0.98 |
-| `bridge_open` | 18 | 12 | 199 | 88 | 0.41 |
-| `maxdelay` | 6 | 6 | 69 | 31 | 0.85 |
-| `loopstep` | 1 | 16 | 38 | 17 | 1.05 |
-| build, tests, tank check, DRC, LVS, extraction, faults and prediction | | | 678 | 301 | |
+| `start` | 12 | 60 | 2539 | 998 | 1.39 |
+| `settle`, ff_cold at 1e-15 C | 8 | 40 | 1081 | 425 | 1.33 |
+| `settle`, tt and ss_hot | 16 | 40 | 1434 | 563 | 0.88 |
+| `settle` of zvs_2v5_k07, T/600 | 3 | 60 | 639 | 251 | 1.39 |
+| `bridge_open` | 18 | 12 | 212 | 83 | 0.38 |
+| `maxdelay` | 6 | 6 | 75 | 29 | 0.81 |
+| `loopstep` | 1 | 16 | 40 | 16 | 1.00 |
+| build, tests, tank check, DRC, LVS, extraction, faults and prediction | | | | 288 | |
 
 ### Against the limits
 
-The slowest host seen ran the same 40-cycle `settle` deck at about 8.3 s a cycle (architecture section 7, measured beside other work there, so the figure leans slow), so a reference cycle is taken at 8.3 s there, 3.68 times this host's. At that rate the run of d3904fd costs about 355 core-minutes.
+The slowest host seen ran the same 40-cycle `settle` deck at about 8.3 s a cycle (architecture section 7, measured beside other work there, so the figure leans slow), so a reference cycle is taken at 8.3 s there, 3.26 and 3.45 times this host's in the two runs of 605e8c5.
 
-| Limit | This host | Slowest host seen, scaled | Outcome |
+| Limit | This host, 605e8c5 | Slowest host seen, scaled | Outcome |
 |---|---|---|---|
-| the specification's 60 minutes on 8 cores | 15.9 minutes | about 58.5 minutes | within 1.5 minutes of the limit by scaling alone, so not shown to hold |
-| the machine's 120 minutes on 2 cores | 49.2 minutes | about 181 minutes | missed by about 61 minutes |
+| the specification's 60 minutes on 8 cores | 19.3 minutes | about 63 minutes | missed by about 3 minutes |
+| the machine's 120 minutes on 2 cores | 59.4 minutes | about 205 minutes | missed by about 85 minutes |
 
-The DRC scaled 2.96 times between the hosts of the fifth review and the slowest one while the reference deck scaled about 2.6 times, so the parts of the run that are not simulation scale somewhat worse than the count, and the 8-core figure is an estimate with an error of a few percent either way. Both rows stay in `signoff/pending`.
+The DRC scaled 2.96 times between the hosts of the fifth review and the slowest one while the reference deck scaled about 2.6 times, so the parts of the run that are not simulation scale somewhat worse than the count, and the scaled figures are estimates with an error of a few percent either way. Both rows stay in `signoff/pending`.
 
-The 2-core limit on the slowest host allows about 1,600 reference cycles (architecture section 7), about 950 fewer than this run. The finished stage adds the mismatch bench, 30 `settle` runs at the tt reference point, about 1,200 reference cycles at today's window of 40 cycles and 600 at 20, and the sensor and `txstage`, about 100. With today's windows that is about 3,900 reference cycles. With the windows of the controller repair's part 2, a 40-cycle `start` (about 345 fewer) and a 20-cycle `settle` (about 550 fewer), it is about 2,400, the count of architecture section 7, still about 800 past the 2-core limit.
+The 2-core limit on the slowest host allows about 1,600 reference cycles (architecture section 7), about 1,050 to 1,270 fewer than the runs of 605e8c5. The finished stage adds the mismatch bench, 30 `settle` runs at the tt reference point, about 1,200 reference cycles at today's window of 40 cycles and 600 at 20, and the sensor and `txstage`, about 100. With the windows of the controller repair's part 2, a 40-cycle `start` (about 330 fewer) and a 20-cycle `settle` (about 500 fewer), it is still about 900 past the 2-core limit.
 
 ### Cost per simulated cycle
 

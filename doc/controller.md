@@ -258,4 +258,4 @@ At ss_hot and 2.5 V the drain rings back from the body diode soonest between k_m
 | ff_cold, 2.5 V | 0.398 | 2.11 | 0.289 | 1.41 | 4.43 ns |
 | ff_cold, 3.3 V | 0.414 | 2.06 | 0.260 | 1.25 | 2.69 ns |
 
-The whole `signoff run` of the working tree with C_F of 18 squares (2026-12-23) met every binding row that is built. The drain at turn-on read at worst -14.31 % (zvs, ss_hot, k 0.12), -16.54 % (zvs_2v5, ss_hot, k 0.12), -15.98 % (zvs_2v5_least), -16.43 % (zvs_2v5_k07, ss_hot) and -13.91 % (zvs_reset, ss_hot, k 0.12). The loop locked from reset after 22 to 39 cycles at 3.3 V and 31 to 48 cycles at 2.5 V, k 0.05 (lock_2v5), efficiency lay between 87.01 % and 94.92 %, and the controller drew at most 163.4 uA. In the same run the lock flip-flop fault, which swadt now aims at ss_hot, 3.3 V, k 0.12, was caught there: with both flip-flops set the loop did not lock within 60 cycles and turned on at 117.6 %. The halved PMOS was caught by efficiency (79.36 %) but not at zvs_2v5_ss_hot, which read -17.96 % against -18.91 % clean.
+The whole `signoff run` of the working tree with C_F of 18 squares (2026-12-23) met every binding row that is built. The drain at turn-on read at worst -14.31 % (zvs, ss_hot, k 0.12), -16.54 % (zvs_2v5, ss_hot, k 0.12), -15.98 % (zvs_2v5_least), -16.43 % (zvs_2v5_k07, ss_hot) and -13.91 % (zvs_reset, ss_hot, k 0.12). The loop locked from reset after 22 to 39 cycles at 3.3 V and 31 to 48 cycles at 2.5 V, k 0.05 (lock_2v5), efficiency lay between 87.01 % and 94.92 %, and the controller drew at most 163.4 uA. In the same run the lock flip-flop fault, which swadt now aims at ss_hot, 3.3 V, k 0.12, was caught there: with both flip-flops set the loop did not lock within 60 cycles and turned on at 117.6 %. The halved PMOS was caught by efficiency (79.36 %) but not at zvs_2v5_ss_hot, which read -17.96 % against -18.91 % clean. `signoff sim settle` of 605e8c5 at 2.5 V and k 0.06, 0.08, 0.1, 0.15, 0.2 and 0.25 at every corner, and at ss_hot, 3.3 V and k 0.06 to 0.08, each for 40 cycles at T/200 and for 60 cycles at T/600 (2026-12-23), read the drain at turn-on between -26.1 % and -14.4 %, at worst -15.97 % at ss_hot, 2.5 V, k 0.08 and -14.45 % at ss_hot, 3.3 V, k 0.08, and efficiency of at least 88.67 %.
