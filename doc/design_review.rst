@@ -575,6 +575,11 @@ closed-loop benches must keep.
        the ring-back of TX2.
      - Sense PMOS 2 um (row 25), DN source 2/2 um, C_F 18 squares.
      - Row ``zvs_2v5_k07``; ``doc/controller.md`` section 9.6.
+   * - 48
+     - With 1.5 nH bond wires on VDDP1, VDDP2 and VSS and no decoupling,
+       the ZVS row fails at tt, 3.3 V, k 0.05 (issue 41).
+     - Stated in the README.
+     - No project run.
 
 7 Tank preset against long extracted runs
 =========================================

@@ -17,6 +17,8 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
 
 The load is a battery behind the rectifier, as in section IV of "A Reconfigurable Cross-Connected Wireless-Power Transceiver for Bidirectional Device-to-Device Wireless Charging", so R_RECT follows the coupling: R_RECT = R_RECT,nom k / k_nom, with R_RECT,nom from the sizing report. The bench tank (`benches/tank.inc`) and every row of the specification use that load. With R_RECT fixed at R_RECT,nom the ZVS, shoot-through and efficiency rows fail at high coupling.
 
+The rows are met with VDDP1, VDDP2 and VSS held at the pins of `ccbridge`. Every bench drives these supplies, VDRV and VDDC from ideal sources, and the die holds no decoupling of its own. With bond wires of 1.5 nH on VDDP1, VDDP2 and VSS and no decoupling, the ZVS row fails at tt, 3.3 V and k = 0.05 (a run reported in issue 41, which no bench of the project repeats).
+
 ## Results to expect
 
 The verdict of `signoff` is the last line of its run in `make test`. Until every row of the specification is built and met, it reads `SIGNOFF OPEN`: every failing item stands in `signoff/pending`, which CI prints after it. Only `SIGNOFF PASS` is signed off. Each run leaves its report in `build/signoff/txstage/report.json` and its table in `spec/table.md`. A whole `.ci/run` of 605e8c5 took 19.3 minutes on 8 cores and 59.4 minutes pinned to two, 2,653 and 2,870 reference cycles of the budget's reference deck (`doc/budget.md` section 8). After it, `checks/prediction.tcl` compares swadt's predicted lock time and loop bandwidth at tt, 3.3 V and k = 0.12 with the run's figures and passes within 30 %. While it fails, `make test` goes on only if its row `swadt:check:prediction` stands in `signoff/pending`.
