@@ -17,7 +17,7 @@ Two commands build and check the design from the default spec `specs/tx100mw.spe
 
 The load is a battery behind the rectifier, as in section IV of "A Reconfigurable Cross-Connected Wireless-Power Transceiver for Bidirectional Device-to-Device Wireless Charging", so R_RECT follows the coupling: R_RECT = R_RECT,nom k / k_nom, with R_RECT,nom from the sizing report. The bench tank (`benches/tank.inc`) and every row of the specification use that load. With R_RECT fixed at R_RECT,nom the ZVS, shoot-through and efficiency rows fail at high coupling.
 
-The rows are met with VDDP1, VDDP2 and VSS held at the pins of `ccbridge`. Every bench drives these supplies, VDRV and VDDC from ideal sources, and the die holds no decoupling of its own. With bond wires of 1.5 nH on VDDP1, VDDP2 and VSS and no decoupling, the ZVS row fails at tt, 3.3 V and k = 0.05 (a run reported in issue 41, which no bench of the project repeats).
+The built rows are met with VDDP1, VDDP2 and VSS held at the pins of `ccbridge`. Every bench drives these supplies, VDRV and VDDC from ideal sources, and the die holds no decoupling of its own. With bond wires of 1.5 nH on VDDP1, VDDP2 and VSS and no decoupling, the ZVS row fails at tt, 3.3 V and k = 0.05 (a run reported in issue 41, which no bench of the project repeats).
 
 ## Results to expect
 
